@@ -1,0 +1,40 @@
+CONFIG := signoff/snetapclock.toml
+CORNER := tt
+RUNS := build/signoff
+PLOTS := doc/plots
+
+.PHONY: loop lines regions kick block steps test unit signoff
+
+loop:
+	signoff sim $(CONFIG) loop --corner $(CORNER)
+	python3 benches/plot_loop.py $(RUNS)/snetapclock.sim.loop/spec/loop/$(CORNER) $(PLOTS)/lock_transient.png
+
+lines:
+	signoff sim $(CONFIG) lines --corner $(CORNER)
+
+# Design review benches, outside CI: the AFLC decode driven by the line, and the calibration kick.
+regions kick:
+	signoff sim benches/review.toml $@ --corner $(CORNER)
+
+# One block bench at one corner: make block BENCH=pfd_transfer CORNER=ss_125C_1v71
+block:
+	signoff sim benches/blocks/blocks.toml $(BENCH) --corner $(CORNER)
+
+# Development decks: the loop with behavioural blocks swapped for transistors one at a time.
+steps:
+	for step in step0 step1 step2 step3; do \
+	  signoff sim benches/loop_steps/steps.toml $$step --corner tt || exit 1; \
+	done
+
+unit:
+	python3 -m pytest -q tests
+
+signoff:
+	@status=0; \
+	for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
+	  signoff run $$config || status=1; \
+	done; \
+	echo "--- signoff/pending"; cat signoff/pending; \
+	exit $$status
+
+test: unit signoff

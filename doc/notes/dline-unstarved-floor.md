@@ -1,0 +1,19 @@
+# dline_pair: high unstarved delay limits the tuning range
+
+On 1.5 V the standard PMOS has little overdrive, and each rail inverter sat under a starving device of l = 0.5 um.
+With the starving pair at 6x (N) and 5x (P) of the replica, the fast line still took 1063 ps at vctrl = 3 V
+(dline_probe, tt), against 1110 ps at 1.25 V. Most of the delay at V_hi was therefore not starved, and the line
+tuned only 1.33x between 0.8 and 1.25 V, with a starved share of 0.16 at 1.25 V and a K_DL ratio of 8.8
+(dline_sweep, tt). Wider starving devices alone lowered this floor, but then the same minimum current starved too
+little at 0.8 V.
+
+In the second pass the starving devices are shorter (0.25 um N, 0.35 um low-threshold P, the shortest the device
+allows) and wider (8 um and 16 um), with the replicas at the same lengths. The rail nodes carry less: minimum tap
+multiplexers, minimum cross coupling and 2 fF of wire. The rail inverters are 2.2 um (N) and 5 um
+(low-threshold P), wide enough that the starving pair sets the delay. The fast line now takes 846 ps at
+vctrl = 3 V and 972 ps at 1.25 V (dline_probe and dline_sweep, tt), and tunes 1.49x with a K_DL ratio of 2.5.
+
+The floor is still about 100 ps a stage, above the 55 to 80 ps we aimed for. Most of it is the gate load of the
+0.35 um low-threshold PMOS, which the rail inverters need to keep rise and fall matched on 1.5 V. The 1.6x tuning
+target is therefore not met at any corner (1.23x at ss), and it cannot be bought with a steeper current law
+without breaking the K_DL ratio of 3. This is open.
