@@ -166,5 +166,31 @@ def secant(points, target):
     return v1 + (p1["delay"] - target) / gain, gain
 
 
+def lock_point(points, target):
+    """Control voltage for a line delay of target and K_DL there, from a parabola through three pilot points.
+
+    A chord between two points far apart misreads the slope where the tuning curve bends, and the code picked from
+    it then lands far from the calibrated one. With fewer than three points the secant serves.
+    """
+    if len(points) < 3:
+        return secant(points, target)
+    nearest = sorted(points.items(), key=lambda item: abs(item[1]["delay"] - target))[:3]
+    (v1, p1), (v2, p2), (v3, p3) = sorted(nearest)
+    d1, d2, d3 = p1["delay"], p2["delay"], p3["delay"]
+    # D(v) = a (v - v2)^2 + b (v - v2) + d2
+    s1, s3 = (d1 - d2) / (v1 - v2), (d3 - d2) / (v3 - v2)
+    a = (s3 - s1) / (v3 - v1)
+    b = s1 - a * (v1 - v2)
+    voltage, _ = secant(points, target)
+    for _ in range(20):
+        delay = a * (voltage - v2) ** 2 + b * (voltage - v2) + d2
+        slope = 2 * a * (voltage - v2) + b
+        if slope >= 0:
+            raise MeasureError("the pilot parabola does not fall at the lock point")
+        voltage -= (delay - target) / slope
+    return voltage, -(2 * a * (voltage - v2) + b)
+
+
 def clamp(voltage):
-    return min(max(voltage, 0.3), 1.6)
+    """Keep a preset inside the range where the pump still sources and sinks its current."""
+    return min(max(voltage, 0.5), 1.4)

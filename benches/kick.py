@@ -48,10 +48,10 @@ def main():
     targets = {name: 1 / line["frequency"] for name, line in LINES.items()}
     found = core.pilot(corner, targets)
 
-    steepest = max(LINES, key=lambda name: core.secant(found[name], targets[name])[1])
+    steepest = max(LINES, key=lambda name: core.lock_point(found[name], targets[name])[1])
     line = LINES[steepest]
     period = 1 / line["frequency"]
-    lock_voltage, gain = core.secant(found[steepest], period)
+    lock_voltage, gain = core.lock_point(found[steepest], period)
     deep_code = min(range(8), key=lambda code: abs(core.loop_gain(gain, code) - DEEP_GAIN))
 
     outcomes = {}

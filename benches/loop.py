@@ -89,8 +89,8 @@ def main():
     jobs, settings = [], {}
     for name, line in LINES.items():
         period = 1 / line["frequency"]
-        lock_voltage, gain = core.secant(found[name], period)
-        start, _ = core.secant(found[name], targets[name])
+        lock_voltage, gain = core.lock_point(found[name], period)
+        start = core.clamp(core.secant(found[name], targets[name])[0])
         code = calibrated_code(gain)
         stop = CYCLES * period
         preload = core.load_at(found[name], lock_voltage)

@@ -222,3 +222,26 @@ def test_pilot_delay_fails_when_the_line_drops_edges():
     clk8 = [0.0 if 6 * PERIOD < moment < 14 * PERIOD else value for moment, value in zip(time, clk8)]
     with pytest.raises(MeasureError):
         core.line_delay({"time": time, "v(clk0)": clk0, "v(clk8)": clk8}, 1.8, PERIOD)
+
+
+def test_lock_point_reads_the_local_slope_of_a_bent_curve():
+    import core
+
+    def delay(v):
+        return (900 + 300 / (v - 0.4)) * PS
+
+    points = {v: {"delay": delay(v)} for v in (0.95, 1.15, 1.55)}
+    voltage, gain = core.lock_point(points, delay(1.05))
+    assert voltage == pytest.approx(1.05, abs=0.02)
+    local = 300 * PS / (1.05 - 0.4) ** 2
+    assert gain == pytest.approx(local, rel=0.15)
+    chord = (delay(1.15) - delay(1.55)) / 0.4
+    assert abs(gain - local) < abs(chord - local)
+
+
+def test_lock_point_refuses_a_rising_curve():
+    import core
+
+    points = {v: {"delay": (1000 + 500 * v) * PS} for v in (0.9, 1.1, 1.3)}
+    with pytest.raises(MeasureError):
+        core.lock_point(points, 1600 * PS)
