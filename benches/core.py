@@ -67,14 +67,17 @@ rkick kick_src kick 1k
 rclr clr_src clr 1k
 
 xcore vdd 0 ref_in bias_en ldo_en aflc_en sel_fast code0 code1 code2 rst kick clr rstb
-+ clk0 clk1 clk2 clk3 clk4 clk5 clk6 clk7 clk8 clk_div cmp_hi cmp_lo in_win late7 late3 upper dll_core
++ clk0 clk1 clk2 clk3 clk4 clk5 clk6 clk7 clk8 clk_div cmp_hi cmp_lo in_win late7 late3 upper under edge_clk dll_core
 
 * TDC AND LOGIC LOADS
 {loads}
 cload_div clk_div 0 20f
 cload_flags in_win 0 5f
-cload_late late7 0 5f
-cload_upper late3 0 5f
+cload_late7 late7 0 5f
+cload_late3 late3 0 5f
+cload_upper upper 0 5f
+cload_under under 0 5f
+cload_edge edge_clk 0 5f
 
 * REGULATOR PRESET
 ipreload xcore.vreg 0 pwl(0 {preload:.6g} 20p 0)

@@ -74,7 +74,7 @@ xbuf vdd 0 t0 t1 t2 t3 t4 t5 t6 t7 t8 clk0 clk1 clk2 clk3 clk4 clk5 clk6 clk7 cl
 {loads}
 
 * UNDER TEST, WITH THE PFD AS LOAD
-xaflc vdd 0 ref obs0 obs2 obs3 obs4 obs6 q3 en kick force_up force_dn upper pd_en aflc
+xaflc vdd 0 ref obs0 obs2 obs3 obs4 obs6 q3 en kick force_up force_dn upper under pd_en aflc
 xlock vdd 0 obs0 obs1 obs3 obs8 upper clr in_win q3 late7 late3 lock_sampler
 xpfd vdd 0 obs0 obs8 obs4 pd_en force_up force_dn up upb dn dnb pfd
 cup up 0 10f

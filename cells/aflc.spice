@@ -28,7 +28,7 @@ cw_q q vss 1f $ wire estimate
 cw_qn qn vss 1f $ wire estimate
 .ends aflc_flop
 
-.subckt aflc vdd vss ref obs0 obs2 obs3 obs4 obs6 q3 en kick force_up force_dn upper pd_en
+.subckt aflc vdd vss ref obs0 obs2 obs3 obs4 obs6 q3 en kick force_up force_dn upper under pd_en
 * PHASE SAMPLERS
 Xsample2 obs0 obs2 q2 q2n vdd vss aflc_flop
 Xsample4 obs0 obs4 q4 q4n vdd vss aflc_flop

@@ -91,15 +91,15 @@ the corner and crossing runs), the table says so and ``signoff/pending`` carries
      - serious
      - Kick upward from code 0, a watchdog from the input buffer that closes the one-shot within 2T, a minimum
        control current, a(0) at most 0.11 where a line is steepest.
-     - ``kick`` at tt, slow line at 600 MHz (the steepest lock point, K_DL 2.0 ps/mV), code 6 (a = 0.57): the
-       one-shot closes after 1464 ps, but CLK8 stops toggling, because the kicked line is slow enough to lose the
+     - ``kick`` at tt, slow line at 600 MHz (the steepest lock point, K_DL 2.0 ps/mV), code 6 (a = 0.56): the
+       one-shot closes after 1463 ps, but CLK8 stops toggling, because the kicked line is slow enough to lose the
        clock. This is a listed miss until the line is mended (pending). The logic-bench case comes later.
    * - O2
      - The kick threshold moves with the static phase error and the tuning law, so good loops can get cal_fail.
      - serious
      - 7T/8 kick, PFD held off until two kicked edges, late3 checked only at code 0, static phase error budget of
        20 ps.
-     - ``kick`` at tt: late7 first sets at code 1, a = 0.162 (code 0, a = 0.081, is not late), and stays set
+     - ``kick`` at tt: late7 first sets at code 1, a = 0.161 (code 0, a = 0.080, is not late), and stays set
        for every higher code. The logic-bench sweep of a(0) with a ±20 ps offset comes later (pending).
    * - R1
      - A forcing pulse from CLK0 to the next CLK4 edge lasts (D/2 mod T), which vanishes as D falls to 2T, so the

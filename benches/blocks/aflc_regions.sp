@@ -32,7 +32,7 @@ robs6 obs6_src obs6 50
 robs8 obs8_src obs8 50
 
 * DEVICES UNDER TEST
-xaflc vdd 0 ref obs0 obs2 obs3 obs4 obs6 q3 en kick force_up force_dn upper pd_en aflc
+xaflc vdd 0 ref obs0 obs2 obs3 obs4 obs6 q3 en kick force_up force_dn upper under pd_en aflc
 xsampler vdd 0 obs0 obs1 obs3 obs8 upper clr in_win q3 late7 late3 lock_sampler
 
 * PFD AND LOGIC LOADS

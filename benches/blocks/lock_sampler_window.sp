@@ -38,7 +38,7 @@ robs8 obs8_src obs8 50
 
 * DEVICES UNDER TEST
 * upper reaches the sampler through a bench source so that late3 can be set on purpose.
-xaflc vdd_aflc 0 ref obs0 obs2 obs3 obs4 obs6 q3 en kick force_up force_dn upper_aflc pd_en aflc
+xaflc vdd_aflc 0 ref obs0 obs2 obs3 obs4 obs6 q3 en kick force_up force_dn upper_aflc under_aflc pd_en aflc
 xsampler vdd_sampler 0 obs0 obs1 obs3 obs8 upper clr in_win q3 late7 late3 lock_sampler
 vupper upper_src 0 pwl(0 0 {upper_at} 0 {upper_at+50p} {vdd} {upper_at+0.6n} {vdd} {upper_at+0.65n} 0)
 rupper upper_src upper 1k

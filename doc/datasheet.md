@@ -86,8 +86,8 @@ missed: at 55 % duty and D = 0.8T it read under instead of window, because the f
 CLK6 and the TSPC flop is too slow at ss to take it.
 
 The `kick` bench (`make kick`, tt) kicks the slow line at 600 MHz, the steepest lock point (K_DL 2.0 ps/mV at
-0.97 V), at every code. late7 first sets at code 1 (a = 0.162) and stays set above it, against about 0.163 from the
-8T/7 geometry of a 7T/8 kick. At code 6 (a = 0.57) the one-shot closes after 1464 ps, but the kicked line loses the
+0.97 V), at every code. late7 first sets at code 1 (a = 0.161) and stays set above it, against about 0.163 from the
+8T/7 geometry of a 7T/8 kick. At code 6 (a = 0.56) the one-shot closes after 1463 ps, but the kicked line loses the
 clock and CLK8 stops, which is the line fault above.
 
 ## Line figures
