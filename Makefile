@@ -3,7 +3,7 @@ CORNER := tt
 RUNS := build/signoff
 PLOTS := doc/plots
 
-.PHONY: loop lines regions kick block steps test unit signoff
+.PHONY: loop lines regions kick block steps logic reset test unit signoff
 
 loop:
 	signoff sim $(CONFIG) loop --corner $(CORNER)
@@ -25,6 +25,13 @@ steps:
 	for step in step0 step1 step2 step3; do \
 	  signoff sim benches/loop_steps/steps.toml $$step --corner tt || exit 1; \
 	done
+
+# The logic's Verilator bench around the loop model, and its Icarus reset test.
+logic:
+	python3 tb/run_logic.py
+
+reset:
+	python3 tb/run_reset.py
 
 unit:
 	python3 -m pytest -q tests
