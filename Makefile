@@ -3,7 +3,7 @@ CORNER := tt
 RUNS := build/signoff
 PLOTS := doc/plots
 
-.PHONY: loop lines regions kick block steps logic reset test unit signoff
+.PHONY: loop lines regions kick block steps logic reset params test unit signoff
 
 loop:
 	signoff sim $(CONFIG) loop --corner $(CORNER)
@@ -32,6 +32,13 @@ logic:
 
 reset:
 	python3 tb/run_reset.py
+
+# The model's parameter files, fitted to the block simulations at each corner; the logic bench reads them.
+params:
+	for corner in tt ss_125C_1v71 ff_n40C_1v89; do \
+	  signoff sim model/params.toml params --corner $$corner --out $(RUNS)/params -j 2 || exit 1; \
+	  cp $(RUNS)/params/spec/params/$$corner/params.spice model/params/$$corner.spice; \
+	done
 
 unit:
 	python3 -m pytest -q tests

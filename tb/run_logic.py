@@ -15,14 +15,10 @@ class BenchError(Exception):
 
 
 def parameter_file(corner):
-    # The model's generated file replaces the hand-written one as soon as it exists.
     generated = ROOT / "model" / "params" / f"{corner}.spice"
-    if generated.is_file():
-        return generated
-    written = ROOT / "tests" / "cases" / f"params_{corner}_handwritten.spice"
-    if written.is_file():
-        return written
-    raise BenchError(f"no parameter file for {corner}")
+    if not generated.is_file():
+        raise BenchError(f"no parameter file {generated.relative_to(ROOT)}; make params writes it")
+    return generated
 
 
 def build(folder):

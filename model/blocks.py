@@ -1,0 +1,869 @@
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+
+import measure  # noqa: E402
+import ngrun  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+import fit  # noqa: E402
+
+PS = 1e-12
+EDGE = 40e-12
+
+# Lines are timed at the reference they serve at the slow end of their band: the fast line at 800 MHz and the
+# slow line at 600 MHz.
+LINES = {"fast": {"sel_fast": 1, "frequency": 800e6}, "slow": {"sel_fast": 0, "frequency": 600e6}}
+
+# Tuning: vctrl ramps down from the top of the pump to 0 V and back up, slowly through the comparator window, with
+# the reference period following a generic delay curve scaled to the line (DELAY_GUESS at 1 V). The delay lags vctrl
+# by several periods; the two ramps see the lag with opposite signs, so their mean is the settled curve and their
+# distance gives the lag. The mean still reads a few percent long where the curve bends, so the table is scaled to
+# the delay settled at VMID before the ramps. vreg then steps at VMID for the vreg gain, and after the ramps the
+# reference stops for the line's static current.
+GRID = (0.0, 0.2, 0.4, 0.55, 0.7, 0.78, 0.85, 0.92, 1.0, 1.08, 1.16, 1.23, 1.29, 1.35, 1.45, 1.6)
+SHAPE = ((0.0, 2.2), (0.4, 1.65), (0.78, 1.23), (1.0, 1.0), (1.26, 0.83), (1.6, 0.72))
+DELAY_GUESS = {"fast": 1.2e-9, "slow": 1.55e-9}
+TOP, WINDOW_HIGH, WINDOW_LOW = 1.6, 1.35, 0.7
+FAST_RATE, SLOW_RATE = 0.08e9, 0.03e9
+WARM_PERIODS = 12
+VREG_LEVEL = 1.0
+VREG_STEP = -0.03
+VREG_PERIODS = 6
+HOLD = 3e-9
+IDLE_TIME = 6e-9
+LINE_LOAD = 0.8e-3
+
+
+# Edge loss: vctrl is held where the line's delay is EDGE_DELAY reference periods of its band end, and the reference
+# period shrinks cycle by cycle from D / CHIRP_FROM to D / CHIRP_TO, in one run for each duty. A held vctrl keeps
+# the line's lag out of the figure.
+DUTIES = (0.45, 0.55)
+EDGE_DELAY = 1.4
+CHIRP_FROM, CHIRP_TO = 0.9, 1.6
+CHIRP_CYCLES = 12
+REST_CYCLES = 3
+
+
+# CLOCK AND LEVEL WAVEFORMS
+
+def clock_pwl(segments, vdd, start):
+    """PWL points of a clock made of (period, duty, count) segments, and the times of its rising edges."""
+    points, rises = [(0.0, 0.0)], []
+    moment = start
+    for period, duty, count in segments:
+        for _ in range(count):
+            rises.append(moment)
+            high = duty * period
+            points += [(moment, 0.0), (moment + EDGE, vdd), (moment + high, vdd), (moment + high + EDGE, 0.0)]
+            moment += period
+    return points, rises, moment
+
+
+def pwl_text(points):
+    return " ".join(f"{moment:.6g} {value:.6g}" for moment, value in points)
+
+
+def guessed_delay(line, voltage):
+    """Generic tuning shape, used only to pick the reference period."""
+    return DELAY_GUESS[line] * fit.interpolate(SHAPE, voltage)
+
+
+# LINE TUNING
+
+def line_plan(line):
+    """Segments of the tuning run: (name, vctrl at start, vctrl at end, vreg offset, duration)."""
+    period = 1.15 * guessed_delay(line, VREG_LEVEL)
+    down = [("down", TOP, WINDOW_HIGH, (TOP - WINDOW_HIGH) / FAST_RATE),
+            ("down", WINDOW_HIGH, WINDOW_LOW, (WINDOW_HIGH - WINDOW_LOW) / SLOW_RATE),
+            ("down", WINDOW_LOW, 0.0, WINDOW_LOW / FAST_RATE)]
+    up = [("up", start, end, duration) for _, end, start, duration in reversed(down)]
+    plan = [("warm", VREG_LEVEL, VREG_LEVEL, 0.0, WARM_PERIODS * period),
+            ("vreg", VREG_LEVEL, VREG_LEVEL, VREG_STEP, VREG_PERIODS * period),
+            ("top", TOP, TOP, 0.0, HOLD)]
+    plan += [(name, start, end, 0.0, duration) for name, start, end, duration in down]
+    plan += [("bottom", 0.0, 0.0, 0.0, HOLD)]
+    plan += [(name, start, end, 0.0, duration) for name, start, end, duration in up]
+    return plan
+
+
+def line_waveforms(line, vdd, start=0.5e-9):
+    """PWL points of vctrl, of the vreg offset and of the reference, the segment times, and the stop time."""
+    vctrl, vreg, segments = [(0.0, VREG_LEVEL)], [(0.0, 0.0)], []
+    moment = start
+    for name, begin, end, offset, duration in line_plan(line):
+        vctrl += [(moment + 20e-12, begin), (moment + duration, end)]
+        vreg += [(moment + 20e-12, offset), (moment + duration, offset)]
+        segments.append((name, moment, moment + duration))
+        moment += duration
+    clock, edge = [(0.0, 0.0)], start
+    while edge < moment:
+        period = 1.15 * guessed_delay(line, fit.interpolate(vctrl, edge))
+        clock += [(edge, 0.0), (edge + EDGE, vdd), (edge + period / 2, vdd), (edge + period / 2 + EDGE, 0.0)]
+        edge += period
+    # The reference then stops with vctrl at VREG_LEVEL, for the line's static current.
+    vctrl.append((edge + 20e-12, VREG_LEVEL))
+    return vctrl, vreg, clock, segments, edge + IDLE_TIME
+
+
+def line_body(vdd, line, vreg_set):
+    vctrl, vreg, clock, _, stop = line_waveforms(line, vdd)
+    loads = "\n".join(f"cclk{n} clk{n} 0 20f\ncobs{n} obs{n} 0 15f" for n in range(9))
+    return f"""
+vvdd vdd 0 {vdd}
+von on_src 0 {vdd}
+ron on_src on 1k
+xbias vdd 0 on vref nbias pbias bias
+
+* LINE ON THE REGULATOR'S SET POINT
+* The line runs from a source at the set point that the regulator settles to under a line's load, so that the
+* regulator's slow recovery stays out of the tuning curve.
+bvreg vreg 0 v = {vreg_set:.6g} + v(vreg_offset)
+vvreg_offset vreg_offset 0 pwl({pwl_text(vreg)})
+vsense vreg vreg_line 0
+vvctrl vctrl 0 pwl({pwl_text(vctrl)})
+vsel sel_src 0 {vdd if LINES[line]["sel_fast"] else 0}
+rsel sel_src sel_fast 1k
+vref_in ref_src 0 pwl({pwl_text(clock)})
+rref ref_src ref_in 50
+xinbuf vdd 0 ref_in ref refb inbuf
+xline vreg_line 0 ref refb sel_fast vctrl nbias t0 t1 t2 t3 t4 t5 t6 t7 t8 dline_pair
+xbuf vdd 0 t0 t1 t2 t3 t4 t5 t6 t7 t8 clk0 clk1 clk2 clk3 clk4 clk5 clk6 clk7 clk8
++ obs0 obs1 obs2 obs3 obs4 obs5 obs6 obs7 obs8 phase_buf
+{loads}
+
+.control
+option method=trap
+tran 1p {stop:.6g} 0 40p
+set wr_singlescale
+set wr_vecnames
+wrdata wave.txt v(clk0) v(clk8) i(vsense) v(vctrl)
+let points = length(time)
+echo "points = $&points"
+.endc
+"""
+
+
+def read_line(table, line, vdd):
+    """Settled tuning table on GRID, the lag, the vreg gain, and the line's current at each grid point and idle."""
+    _, _, _, segments, _ = line_waveforms(line, vdd)
+    span = {name: (begin, end) for name, begin, end in segments if name not in ("down", "up")}
+    ramps = {kind: (min(begin for name, begin, _ in segments if name == kind),
+                    max(end for name, _, end in segments if name == kind)) for kind in ("down", "up")}
+    time = measure.column(table, "time")
+    vctrl = list(zip(time, measure.column(table, "v(vctrl)")))
+    current = measure.column(table, "i(vsense)")
+    clk0 = measure.crossings(time, measure.column(table, "v(clk0)"), vdd / 2)
+    clk8 = measure.crossings(time, measure.column(table, "v(clk8)"), vdd / 2)
+    edges = fit.paired_delays(clk0, clk8, 0.0, time[-1], guessed_delay(line, VREG_LEVEL))
+
+    # Each edge is placed at vctrl halfway through its flight.
+    def branch(begin, end):
+        found = [(fit.interpolate(vctrl, launch + delay / 2), delay) for launch, delay in edges
+                 if begin <= launch and launch + delay <= end]
+        return sorted(found)
+
+    down, up = branch(*ramps["down"]), branch(*ramps["up"])
+    for name, found in (("down", down), ("up", up)):
+        if len(found) < 8 or found[0][0] > GRID[2] or found[-1][0] < GRID[-3]:
+            raise MeasureError(f"the {line} line's {name} ramp gave {len(found)} edges, not covering "
+                               f"{GRID[2]:.2f} to {GRID[-3]:.2f} V")
+    lag = fit.ramp_lag(down, up, VREG_LEVEL, SLOW_RATE)
+    warm = [(launch - span["warm"][0], delay) for launch, delay in edges
+            if span["warm"][0] <= launch and launch + delay <= span["warm"][1]]
+    if len(warm) < 3:
+        raise MeasureError(f"the {line} line gave {len(warm)} edges at VMID before the ramps")
+    anchor = fit.settled_delay(warm, lag)
+    scale = anchor / ((fit.interpolate(down, VREG_LEVEL) + fit.interpolate(up, VREG_LEVEL)) / 2)
+    table_points = [(voltage, scale * (fit.interpolate(down, voltage) + fit.interpolate(up, voltage)) / 2)
+                    for voltage in GRID]
+
+    stepped = [(launch - span["vreg"][0], delay) for launch, delay in edges
+               if span["vreg"][0] <= launch and launch + delay <= span["vreg"][1]]
+    if len(stepped) < 4:
+        raise MeasureError(f"the {line} line gave {len(stepped)} edges with vreg stepped")
+    vreg_gain = (fit.settled_delay(stepped, lag) - anchor) / VREG_STEP
+
+    def mean_current(begin, end):
+        return measure.mean_power(time, [1.0] * len(time), current, begin, end)
+
+    currents = {}
+    for voltage in GRID:
+        moments = [moment for moment, level in vctrl if abs(level - voltage) < 1e-9]
+        crossing = [moment for kind in ("down", "up") for moment in
+                    [fit.voltage_time(vctrl, voltage, *ramps[kind])] if moment is not None]
+        if not crossing:
+            crossing = moments[:1]
+        currents[voltage] = sum(mean_current(max(time[0], moment - 1e-9), min(time[-1], moment + 1e-9))
+                                for moment in crossing) / len(crossing)
+    return {
+        "table": table_points,
+        "scale": scale,
+        "lag": lag,
+        "vreg_gain": vreg_gain,
+        "current_vmid": mean_current(span["warm"][1] - 3e-9, span["warm"][1]),
+        "current_idle": mean_current(time[-1] - 2e-9, time[-1]),
+        "currents": currents,
+    }
+
+
+# EDGE LOSS
+
+def edge_plan(delay, duty):
+    """(duty, part, period) of each reference cycle of the edge-loss run for a line of the given delay."""
+    plan = [(duty, "rest", delay / CHIRP_FROM)] * REST_CYCLES
+    for index in range(CHIRP_CYCLES):
+        ratio = CHIRP_FROM + (CHIRP_TO - CHIRP_FROM) * index / (CHIRP_CYCLES - 1)
+        plan.append((duty, "chirp", delay / ratio))
+    return plan
+
+
+def edge_clock(plan, vdd, start=0.5e-9):
+    points, rises, moment = [(0.0, 0.0)], [], start
+    for duty, _, period in plan:
+        rises.append(moment)
+        points += [(moment, 0.0), (moment + EDGE, vdd), (moment + duty * period, vdd),
+                   (moment + duty * period + EDGE, 0.0)]
+        moment += period
+    return points, rises, moment
+
+
+def edge_body(vdd, line, voltage, delay, duty, vreg_set):
+    clock, _, stop = edge_clock(edge_plan(delay, duty), vdd)
+    loads = "\n".join(f"cclk{n} clk{n} 0 20f\ncobs{n} obs{n} 0 15f" for n in range(9))
+    return f"""
+vvdd vdd 0 {vdd}
+von on_src 0 {vdd}
+ron on_src on 1k
+xbias vdd 0 on vref nbias pbias bias
+vvreg vreg 0 {vreg_set:.6g}
+vvctrl vctrl 0 {voltage:.5f}
+vsel sel_src 0 {vdd if LINES[line]["sel_fast"] else 0}
+rsel sel_src sel_fast 1k
+vref_in ref_src 0 pwl({pwl_text(clock)})
+rref ref_src ref_in 50
+xinbuf vdd 0 ref_in ref refb inbuf
+xline vreg 0 ref refb sel_fast vctrl nbias t0 t1 t2 t3 t4 t5 t6 t7 t8 dline_pair
+xbuf vdd 0 t0 t1 t2 t3 t4 t5 t6 t7 t8 clk0 clk1 clk2 clk3 clk4 clk5 clk6 clk7 clk8
++ obs0 obs1 obs2 obs3 obs4 obs5 obs6 obs7 obs8 phase_buf
+{loads}
+
+.control
+option method=trap
+tran 1p {stop + 1.5 * delay:.6g} 0 40p
+set wr_singlescale
+set wr_vecnames
+wrdata wave.txt v(clk0) v(clk8)
+let points = length(time)
+echo "points = $&points"
+.endc
+"""
+
+
+def read_edges(table, delay, duty, vdd):
+    """Largest D/T carried before the first CLK8 edge goes missing, and whether one went missing.
+
+    D/T is taken with the period of the cycle each edge was launched in.
+    """
+    plan = edge_plan(delay, duty)
+    _, rises, _ = edge_clock(plan, vdd)
+    time = measure.column(table, "time")
+    clk0 = measure.crossings(time, measure.column(table, "v(clk0)"), vdd / 2)
+    clk8 = measure.crossings(time, measure.column(table, "v(clk8)"), vdd / 2)
+    # CLK0 itself comes from a starved stage and can lose edges too, so each launch is the reference edge plus the
+    # latency to CLK0 seen in the first rest cycles.
+    latency = fit.launch_latency(rises[:REST_CYCLES], clk0, plan[0][2])
+    cycles = [(rise + latency, period, part) for rise, (_, part, period) in zip(rises, plan)]
+    return fit.chirp_edge_loss(clk8, cycles, delay)
+
+
+# COMPARATORS
+
+# vctrl settles at 0.95 V, ramps down through V_lo, up through V_hi and back, at 0.1 mV/ns, far slower than the
+# comparators.
+THRESHOLD_RAMP = ((0, 0.95), (2e-6, 0.95), (4.5e-6, 0.70), (11e-6, 1.35), (15e-6, 0.95))
+
+
+def thresholds_body(vdd):
+    return f"""
+vvdd vdd 0 {vdd}
+von on_src 0 {vdd}
+ron on_src on 1k
+xbias vdd 0 on vref nbias pbias bias
+xcmp vdd 0 vref nbias vctrl vmid cmp_hi cmp_lo vcmp
+ccmp_hi cmp_hi 0 5f
+ccmp_lo cmp_lo 0 5f
+cvmid vmid 0 20f
+vvctrl vctrl 0 pwl({pwl_text(THRESHOLD_RAMP)})
+
+.control
+option method=trap
+tran 2n {THRESHOLD_RAMP[-1][0]:.6g} 0 10n
+let half = {vdd / 2}
+meas tran lo_trip find v(vctrl) when v(cmp_lo)=half rise=1
+meas tran lo_release find v(vctrl) when v(cmp_lo)=half fall=1
+meas tran hi_trip find v(vctrl) when v(cmp_hi)=half rise=1
+meas tran hi_release find v(vctrl) when v(cmp_hi)=half fall=1
+meas tran vmid_level find v(vmid) at=1.9u
+echo "lo_trip = $&lo_trip"
+echo "lo_release = $&lo_release"
+echo "hi_trip = $&hi_trip"
+echo "hi_release = $&hi_release"
+echo "vmid = $&vmid_level"
+.endc
+"""
+
+
+# CONTROL NODE: C_LOOP AND RESET
+
+def node_body(vdd):
+    return f"""
+vvdd vdd 0 {vdd}
+von on_src 0 {vdd}
+ron on_src on 1k
+xbias vdd 0 on vref nbias pbias bias
+xcmp vdd 0 vref nbias vctrl vmid cmp_hi cmp_lo vcmp
+ccmp_hi cmp_hi 0 5f
+ccmp_lo cmp_lo 0 5f
+
+* PUMP IDLE, RESET BY rst
+vlow low 0 0
+vhigh high 0 {vdd}
+vrst rst_src 0 0
+rrst rst_src rst 1k
+xpump vdd 0 nbias low high low high low low low rst vmid vctrl cpump
+
+* LINE CONTROL INPUT
+vvreg vreg 0 1.5
+vsel sel_src 0 {vdd}
+rsel sel_src sel_fast 1k
+xline vreg 0 low high sel_fast vctrl nbias t0 t1 t2 t3 t4 t5 t6 t7 t8 dline_pair
+cw_vctrl vctrl 0 3f
+
+* DRIVE
+* A weak source holds vctrl for the operating point, and the AC current then sees only the capacitance.
+vhold hold 0 1.0
+rhold hold vctrl 1meg
+iac 0 vctrl dc 0 ac 1
+.ic v(vctrl)=0
+
+.control
+op
+let vmid_op = v(vmid)
+alter vhold dc = $&vmid_op
+ac lin 3 50meg 200meg
+let c_fast = mean(imag(1/v(vctrl))/(2*pi*frequency))
+echo "c_loop_fast = $&c_fast"
+alter vsel dc = 0
+ac lin 3 50meg 200meg
+let c_slow = mean(imag(1/v(vctrl))/(2*pi*frequency))
+echo "c_loop_slow = $&c_slow"
+
+alter vsel dc = {vdd}
+alter vrst dc = {vdd}
+option method=trap
+tran 0.1n 200n 0 2n
+set wr_singlescale
+set wr_vecnames
+wrdata reset.txt v(vctrl) v(vmid)
+.endc
+"""
+
+
+# PUMP
+
+# Currents come from operating points at VMID at codes 0, 1, 3 and 7, which give the base current and each
+# branch's; the pump's branches add. A code switched during a transient takes tens of nanoseconds to settle, so the
+# ramps for the ends of the pump run at code 0 alone: from VMID down to 0 V, then up to RAMP_TO_V.
+PUMP_CODES = (1, 3, 7, 0)
+RAMP_START = 2e-9
+RAMP_RATE = 1e7
+RAMP_TURN = RAMP_START + 1.1 / RAMP_RATE
+RAMP_TO_V = 1.8
+
+
+def pump_body(vdd):
+    stop = RAMP_TURN + RAMP_TO_V / RAMP_RATE
+    return f"""
+vvdd vdd 0 {vdd}
+von on_src 0 {vdd}
+ron on_src on 1k
+xbias vdd 0 on vref nbias pbias bias
+xcmp vdd 0 vref nbias held vmid cmp_hi cmp_lo vcmp
+ccmp_hi cmp_hi 0 5f
+ccmp_lo cmp_lo 0 5f
+vheld held 0 1.0
+vlow low 0 0
+vhigh high 0 {vdd}
+
+* PUMPS HELD IN UP, IN DN AND IDLE
+* The idle pump takes the ramp's displacement current, which is subtracted from the two others.
+vcode0 code0 0 0
+vcode1 code1 0 0
+vcode2 code2 0 0
+bsweep sweep 0 v = time < {RAMP_TURN:.6g} ? max(0, v(vmid) - max(0, time - {RAMP_START:.6g})*{RAMP_RATE:.6g})
++ : (time - {RAMP_TURN:.6g})*{RAMP_RATE:.6g}
+vsense_up sweep ctrl_up 0
+xup vdd 0 nbias high low low high code0 code1 code2 low vmid ctrl_up cpump
+vsense_dn sweep ctrl_dn 0
+xdn vdd 0 nbias low high high low code0 code1 code2 low vmid ctrl_dn cpump
+vsense_idle sweep ctrl_idle 0
+xidle vdd 0 nbias low high low high code0 code1 code2 low vmid ctrl_idle cpump
+
+.control
+foreach code {" ".join(str(code) for code in PUMP_CODES)}
+  let bit0 = {vdd}*($code - 2*floor($code/2))
+  let bit1 = {vdd}*(floor($code/2) - 2*floor($code/4))
+  let bit2 = {vdd}*floor($code/4)
+  alter vcode0 dc = $&bit0
+  alter vcode1 dc = $&bit1
+  alter vcode2 dc = $&bit2
+  op
+  let up = i(vsense_idle) - i(vsense_up)
+  let down = i(vsense_dn) - i(vsense_idle)
+  echo "pump_up_$code = $&up"
+  echo "pump_dn_$code = $&down"
+  let level = v(sweep)
+  echo "pump_vmid_$code = $&level"
+end
+alter vcode0 dc = 0
+alter vcode1 dc = 0
+alter vcode2 dc = 0
+option method=trap
+tran 0.1n {stop:.6g} 0 0.5n
+set wr_singlescale
+set wr_vecnames
+wrdata wave.txt v(sweep) i(vsense_up) i(vsense_dn) i(vsense_idle)
+let points = length(time)
+echo "points = $&points"
+.endc
+"""
+
+
+def read_pump(table, figures):
+    """UP and DN current by code at VMID, and where each current at code 0 falls to half on the ramp."""
+    found = {}
+    for side in ("up", "dn"):
+        measured = {code: figures[f"pump_{side}_{code}"] for code in PUMP_CODES}
+        for code, value in fit.branch_currents(measured).items():
+            if not value > 0:
+                raise MeasureError(f"pump {side.upper()} current at code {code} is {value:g} A")
+            found[f"pump_{side}_{code}"] = value
+    time = measure.column(table, "time")
+    sweep = measure.column(table, "v(sweep)")
+    idle = measure.column(table, "i(vsense_idle)")
+    up = [rest - value for value, rest in zip(measure.column(table, "i(vsense_up)"), idle)]
+    down = [value - rest for value, rest in zip(measure.column(table, "i(vsense_dn)"), idle)]
+    falling = [(sweep[index], down[index]) for index, moment in enumerate(time)
+               if RAMP_START + 1e-9 < moment < RAMP_TURN]
+    rising = [(sweep[index], up[index]) for index, moment in enumerate(time) if moment > RAMP_TURN + 1e-9]
+    vmid = figures["pump_vmid_0"]
+    found["pump_top"] = fit.pump_end(rising, found["pump_up_0"], vmid, "top")
+    found["pump_bottom"] = fit.pump_end(falling, found["pump_dn_0"], vmid, "bottom")
+    return found
+
+
+# PFD
+
+# The PFD drives a pump at 800 MHz with obs8 one period plus an offset behind obs0: four cycles at -20 ps, then four
+# at +20 ps. Each code is a run of its own, because a pump branch switched on during a run takes tens of
+# nanoseconds to settle.
+PFD_CODES = (0, 1, 3, 7)
+PFD_SHIFT = 20e-12
+PFD_PERIOD = 1.25e-9
+PFD_CYCLES = 3
+PFD_START = 0.5e-9
+
+
+def pfd_body(vdd, code):
+    shifts = [-PFD_SHIFT] * PFD_CYCLES + [PFD_SHIFT] * PFD_CYCLES
+    obs0 = clock_pwl([(PFD_PERIOD, 0.5, len(shifts) + 1)], vdd, PFD_START)[0]
+    obs8, obs4 = [(0.0, 0.0)], [(0.0, 0.0)]
+    for cycle, shift in enumerate(shifts):
+        for points, delay in ((obs8, PFD_PERIOD + shift), (obs4, PFD_PERIOD / 2 + shift / 2)):
+            moment = PFD_START + cycle * PFD_PERIOD + delay
+            points += [(moment, 0.0), (moment + EDGE, vdd), (moment + PFD_PERIOD / 2, vdd),
+                       (moment + PFD_PERIOD / 2 + EDGE, 0.0)]
+    bits = " ".join("high" if code >> bit & 1 else "low" for bit in range(3))
+    stop = PFD_START + len(shifts) * PFD_PERIOD
+    return f"""
+vvdd vdd 0 {vdd}
+von on_src 0 {vdd}
+ron on_src on 1k
+xbias vdd 0 on vref nbias pbias bias
+vcmp_in cmp_in 0 1.0
+xcmp vdd 0 vref nbias cmp_in vmid cmp_hi cmp_lo vcmp
+ccmp_hi cmp_hi 0 5f
+ccmp_lo cmp_lo 0 5f
+vlow low 0 0
+vhigh high 0 {vdd}
+
+* TAPS
+vobs0 obs0_src 0 pwl({pwl_text(obs0)})
+vobs8 obs8_src 0 pwl({pwl_text(obs8)})
+vobs4 obs4_src 0 pwl({pwl_text(obs4)})
+robs0 obs0_src obs0 50
+robs8 obs8_src obs8 50
+robs4 obs4_src obs4 50
+cobs0 obs0 0 10f
+cobs8 obs8 0 10f
+
+* PFD AND PUMP
+* The pump's own MIM capacitor integrates the charge of each cycle. A sense source would need picosecond steps to
+* integrate the current spikes of each pulse right.
+xpfd vdd 0 obs0 obs8 obs4 high low low up upb dn dnb pfd
+xlock vdd 0 nbias up upb dn dnb {bits} low vmid ctrl cpump
+vhold hold 0 1.0
+rhold hold ctrl 1g
+iac 0 ctrl dc 0 ac 1
+.ic v(ctrl)=1.0
+
+.control
+op
+ac lin 3 50meg 200meg
+let c_pump = mean(imag(1/v(ctrl))/(2*pi*frequency))
+echo "c_pump = $&c_pump"
+option method=trap
+tran 1p {stop:.6g} 0 25p
+set wr_singlescale
+set wr_vecnames
+wrdata wave.txt v(ctrl)
+let points = length(time)
+echo "points = $&points"
+.endc
+"""
+
+
+def read_pfd(table, capacitance):
+    """The PFD's effective current (charge of one cycle per second of offset) and the offset of zero charge.
+
+    The charge is read from vctrl between the middles of cycles, where no pulse is under way, over the last two
+    cycles of each offset. The PFD keeps nothing from one cycle to the next.
+    """
+    time = measure.column(table, "time")
+    points = list(zip(time, measure.column(table, "v(ctrl)")))
+    charges = []
+    for first in (0, PFD_CYCLES):
+        early = PFD_START + (first + 0.5) * PFD_PERIOD
+        late = PFD_START + (first + 2.5) * PFD_PERIOD
+        charges.append(capacitance * (fit.interpolate(points, late) - fit.interpolate(points, early)) / 2)
+    low, high = charges
+    return {"current": (high - low) / (2 * PFD_SHIFT),
+            "offset": fit.zero_crossing(-PFD_SHIFT, low, PFD_SHIFT, high)}
+
+
+# AFLC AND LOCK SAMPLER
+
+# One run with ideal taps at 800 MHz, one cycle per row: the offset of obs8 ramps out of the lock window on each
+# side, D ramps through 8T/7 and through 4T/3 after a flag clear, then a kick ends on obs3 and one on the watchdog.
+SAMPLER_PERIOD = 1.25e-9
+SAMPLER_START = 1e-9
+FLAG_LATENCY = {"late7": 1, "late3": 2}
+
+
+def sampler_plan():
+    """Rows of (part, ratio D/T, obs8 offset, obs3 running, kick, clr) for each cycle."""
+    rows = [("settle", 1.0, 0.0, True, False, True)] * 3
+    rows += [("late_side", 1.0, (20 + 5 * index) * PS, True, False, True) for index in range(11)]
+    rows += [("settle", 1.0, 0.0, True, False, True)] * 2
+    rows += [("early_side", 1.0, -(20 + 5 * index) * PS, True, False, True) for index in range(11)]
+    rows += [("settle", 1.0, 0.0, True, False, True)] * 2
+    rows += [("late7", 1.10 + 0.0075 * index, 0.0, True, False, False) for index in range(14)]
+    rows += [("settle", 1.0, 0.0, True, False, True)] * 2
+    rows += [("late3", 1.27 + 0.0075 * index, 0.0, True, False, False) for index in range(14)]
+    rows += [("settle", 1.0, 0.0, True, False, True)] * 2
+    rows += [("kick", 1.0, 0.0, True, index < 4, True) for index in range(6)]
+    rows += [("watchdog", 1.0, 0.0, False, index < 4, True) for index in range(6)]
+    return rows
+
+
+def sampler_body(vdd):
+    rows = sampler_plan()
+    taps = {n: [(0.0, 0.0)] for n in (0, 1, 2, 3, 4, 6, 8)}
+    reference, kick, clear = [(0.0, 0.0)], [(0.0, 0.0)], [(0.0, vdd)]
+    for cycle, (_, ratio, offset, obs3_on, kicking, clearing) in enumerate(rows):
+        launch = SAMPLER_START + cycle * SAMPLER_PERIOD
+        edges = {n: launch + n * ratio * SAMPLER_PERIOD / 8 for n in taps}
+        edges[8] += offset
+        edges["ref"] = launch - 0.3e-9
+        for key, moment in edges.items():
+            points = reference if key == "ref" else taps[key]
+            if key == 3 and not obs3_on:
+                continue
+            points += [(moment, 0.0), (moment + 35e-12, vdd), (moment + SAMPLER_PERIOD / 2, vdd),
+                       (moment + SAMPLER_PERIOD / 2 + 35e-12, 0.0)]
+        for points, level in ((kick, vdd if kicking else 0.0), (clear, vdd if clearing else 0.0)):
+            if points[-1][1] != level:
+                points += [(launch + 0.1e-9, points[-1][1]), (launch + 0.15e-9, level)]
+    for points in list(taps.values()) + [reference]:
+        points.sort()
+    sources = "\n".join(f"vobs{n} obs{n}_src 0 pwl({pwl_text(points)})\nrobs{n} obs{n}_src obs{n} 50"
+                         for n, points in taps.items())
+    stop = SAMPLER_START + len(rows) * SAMPLER_PERIOD
+    return f"""
+vvdd vdd 0 {vdd}
+vref ref_src 0 pwl({pwl_text(reference)})
+rref ref_src ref 50
+{sources}
+ven en 0 {vdd}
+vkick kick_src 0 pwl({pwl_text(kick)})
+rkick kick_src kick 1k
+vclr clr 0 pwl({pwl_text(clear)})
+xaflc vdd 0 ref obs0 obs2 obs3 obs4 obs6 q3 en kick force_up force_dn upper under pd_en aflc
+xsampler vdd 0 obs0 obs1 obs3 obs8 upper clr in_win q3 late7 late3 lock_sampler
+cforce_up force_up 0 4f
+cforce_dn force_dn 0 4f
+cpd_en pd_en 0 3f
+cin_win in_win 0 3f
+clate7 late7 0 3f
+clate3 late3 0 3f
+
+.control
+option method=trap
+tran 2p {stop:.6g} 0 40p
+set wr_singlescale
+set wr_vecnames
+wrdata wave.txt v(in_win) v(late7) v(late3) v(force_dn)
+let points = length(time)
+echo "points = $&points"
+.endc
+"""
+
+
+def read_sampler(table, vdd):
+    """Lock window on each side, the late7 and late3 thresholds in D/T, and the kick and watchdog widths."""
+    rows = sampler_plan()
+    time = measure.column(table, "time")
+    found = {}
+    in_window = list(zip(time, measure.column(table, "v(in_win)")))
+    for part, key in (("late_side", "window_late"), ("early_side", "window_early")):
+        cycles = [(cycle, row) for cycle, row in enumerate(rows) if row[0] == part]
+        # in_win of a cycle is read just before the next reference edge.
+        inside = [abs(row[2]) for cycle, row in cycles
+                  if fit.interpolate(in_window, SAMPLER_START + (cycle + 0.9) * SAMPLER_PERIOD) > vdd / 2]
+        outside = [abs(row[2]) for cycle, row in cycles
+                   if fit.interpolate(in_window, SAMPLER_START + (cycle + 0.9) * SAMPLER_PERIOD) <= vdd / 2]
+        found[key] = fit.window_edge(inside, outside)
+    for flag in ("late7", "late3"):
+        cycles = [(cycle, row) for cycle, row in enumerate(rows) if row[0] == flag]
+        rises = measure.crossings(time, measure.column(table, f"v({flag})"), vdd / 2)
+        first_cycle = cycles[0][0]
+        rises = [moment for moment in rises if moment > SAMPLER_START + first_cycle * SAMPLER_PERIOD]
+        if not rises:
+            raise MeasureError(f"{flag} never set on its ramp")
+        seen = [row[1] for cycle, row in cycles if SAMPLER_START + cycle * SAMPLER_PERIOD < rises[0]]
+        # late7 is set on the obs1 edge of the cycle after a late obs8 edge, and late3 one cycle later still,
+        # through the AFLC's flops.
+        latency = FLAG_LATENCY[flag]
+        if len(seen) < latency + 2:
+            raise MeasureError(f"{flag} was set at the start of its ramp")
+        found[f"{flag}_ratio"] = (seen[-latency - 1] + seen[-latency - 2]) / 2
+    force = measure.column(table, "v(force_dn)")
+    for part in ("kick", "watchdog"):
+        cycles = [cycle for cycle, row in enumerate(rows) if row[0] == part]
+        begin = SAMPLER_START + cycles[0] * SAMPLER_PERIOD
+        end = SAMPLER_START + (cycles[-1] + 1) * SAMPLER_PERIOD
+        rises = [moment for moment in measure.crossings(time, force, vdd / 2, "rise") if begin <= moment < end]
+        falls = [moment for moment in measure.crossings(time, force, vdd / 2, "fall") if begin <= moment < end]
+        if len(rises) != 1 or len(falls) != 1 or falls[0] < rises[0]:
+            raise MeasureError(f"the {part} part gave {len(rises)} DN pulses")
+        found[f"{part}_width"] = falls[0] - rises[0]
+    return found
+
+
+# REGULATOR
+
+# The regulator is enabled at 0.2 us into a load that stands for a line, settles until REGULATOR_STEP_AT, and then
+# sees a load step that stands for a line switch or for a line that starts passing edges again. The loads are
+# conductances set to draw the given currents at 1.5 V, so that vreg stays sane while the regulator starts.
+REGULATOR_STEP_AT = 15e-6
+REGULATOR_STOP = 20e-6
+NOMINAL_VREG = 1.5
+
+
+def regulator_body(vdd, before, after):
+    return f"""
+vvdd vdd 0 {vdd}
+von on_src 0 {vdd}
+ron on_src on 1k
+xbias vdd 0 on vref nbias pbias bias
+ven en_src 0 pwl(0 0 0.2u 0 0.25u {vdd})
+ren en_src en 1k
+xldo vdd 0 en vref nbias vreg ldo
+bload vreg 0 i = v(vreg)/{NOMINAL_VREG}*(time < {REGULATOR_STEP_AT:.6g} ? {before:.6g} : {after:.6g})
+
+.control
+option method=trap
+tran 1n {REGULATOR_STOP:.6g} 0 5n
+meas tran vreg_set find v(vreg) at={REGULATOR_STEP_AT - 10e-9:.6g}
+meas tran vreg_early find v(vreg) at={REGULATOR_STEP_AT - 1e-6:.6g}
+set wr_singlescale
+set wr_vecnames
+wrdata wave.txt v(vreg)
+let points = length(time)
+echo "points = $&points"
+.endc
+"""
+
+
+def read_regulator(table):
+    """Dip of vreg after the load step (positive when vreg falls) and its 1/e recovery time."""
+    time = measure.column(table, "time")
+    return fit.dip_and_recovery(time, measure.column(table, "v(vreg)"), REGULATOR_STEP_AT)
+
+
+# RUNNING
+
+WORKERS = 2
+
+
+def run(corner, jobs, may_fail=()):
+    """Write and run (folder, title, body, needed) decks, WORKERS at a time, one ngspice thread each.
+
+    Returns the results in the order of jobs; any failed run raises once all have ended.
+    """
+    def one(job):
+        folder, title, body, needed = job
+        deck = ngrun.write_deck(corner.folder / folder, title, corner, body)
+        process, handle, log = ngrun.start(deck)
+        try:
+            return ngrun.finish(process, handle, log, needed, may_fail)
+        except ngrun.RunError as error:
+            return error
+
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        results = list(pool.map(one, jobs))
+    failures = [str(result) for result in results if isinstance(result, Exception)]
+    if failures:
+        raise ngrun.RunError("; ".join(failures))
+    return results
+
+
+# ALL BLOCKS
+
+def read_reset(table):
+    time = measure.column(table, "time")
+    vmid = measure.column(table, "v(vmid)")[-1]
+    return fit.first_order_time(time, measure.column(table, "v(vctrl)"), vmid)
+
+
+def edge_point(table, period):
+    """vctrl and delay where the line's delay is EDGE_DELAY periods, or the slowest end of its table."""
+    voltage = fit.voltage_for_delay(table, EDGE_DELAY * period)
+    if voltage is None:
+        voltage = table[0][0] if table[0][1] < EDGE_DELAY * period else table[-1][0]
+    return voltage, fit.interpolate(table, voltage)
+
+
+def measure_all(corner):
+    """Every block measurement the fit needs, with the CPU time and time points of the runs."""
+    vdd = corner.vdd
+    cost = {"cpu": 0.0, "points": 0}
+
+    def account(results):
+        for result in results:
+            cost["cpu"] += result.cpu_seconds
+            cost["points"] += int(result.figures.get("points", 0))
+            print(f"note: {result.log.parent.name} took {result.cpu_seconds:.1f} s of CPU")
+        return results
+
+    first = [("regulator_set", "regulator set point", regulator_body(vdd, LINE_LOAD, LINE_LOAD),
+              ["vreg_set", "vreg_early", "points"]),
+             ("thresholds", "comparator thresholds", thresholds_body(vdd),
+              ["lo_trip", "lo_release", "hi_trip", "hi_release", "vmid"]),
+             ("node", "loop capacitance and reset", node_body(vdd), ["c_loop_fast", "c_loop_slow"]),
+             ("pump", "pump current by code", pump_body(vdd),
+              [f"pump_{side}_{code}" for side in ("up", "dn") for code in PUMP_CODES] + ["pump_vmid_0", "points"]),
+             ("sampler", "lock window, late flags, kick", sampler_body(vdd), ["points"])]
+    first += [(f"pfd_code{code}", f"pfd charge, code {code}", pfd_body(vdd, code), ["c_pump", "points"])
+              for code in PFD_CODES]
+    results = dict(zip([job[0] for job in first], account(run(corner, first))))
+
+    found = {"vreg_set": results["regulator_set"].figures["vreg_set"],
+             "vreg_drift": results["regulator_set"].figures["vreg_set"]
+             - results["regulator_set"].figures["vreg_early"]}
+    found.update(results["thresholds"].figures)
+    found.update({key: results["node"].figures[key] for key in ("c_loop_fast", "c_loop_slow")})
+    found["reset_tau"] = read_reset(measure.read_table(results["node"].log.parent / "reset.txt"))
+    found.update(read_pump(measure.read_table(results["pump"].log.parent / "wave.txt"), results["pump"].figures))
+    found.update(read_sampler(measure.read_table(results["sampler"].log.parent / "wave.txt"), vdd))
+    found["pfd"] = {code: read_pfd(measure.read_table(results[f"pfd_code{code}"].log.parent / "wave.txt"),
+                                   results[f"pfd_code{code}"].figures["c_pump"]) for code in PFD_CODES}
+
+    lines = [(f"line_{line}", f"tuning, {line} line", line_body(vdd, line, found["vreg_set"]), ["points"])
+             for line in LINES]
+    for line, result in zip(LINES, account(run(corner, lines))):
+        found[line] = read_line(measure.read_table(result.log.parent / "wave.txt"), line, vdd)
+
+    second, holds = [], {}
+    for line in LINES:
+        holds[line] = edge_point(found[line]["table"], 1 / LINES[line]["frequency"])
+        found[line]["edge_loss"] = {}
+        for duty in DUTIES:
+            second.append((f"edges_{line}_{round(100 * duty)}", f"edge loss, {line} line, {duty:.2f} duty",
+                           edge_body(vdd, line, *holds[line], duty, found["vreg_set"]), ["points"]))
+    vmid = found["vmid"]
+    steps = {
+        "switch_to_slow": (fit.interpolate(sorted(found["fast"]["currents"].items()), found["lo_trip"]),
+                           fit.interpolate(sorted(found["slow"]["currents"].items()), vmid)),
+        "switch_to_fast": (fit.interpolate(sorted(found["slow"]["currents"].items()), found["hi_trip"]),
+                           fit.interpolate(sorted(found["fast"]["currents"].items()), vmid)),
+    }
+    steps.update({f"resume_{line}": (found[line]["current_idle"], found[line]["current_vmid"]) for line in LINES})
+    second += [(f"regulator_{name}", f"regulator step, {name}", regulator_body(vdd, *load), ["points"])
+               for name, load in steps.items()]
+    for name, result in zip([job[0] for job in second], account(run(corner, second))):
+        table = measure.read_table(result.log.parent / "wave.txt")
+        if name.startswith("edges_"):
+            _, line, percent = name.split("_")
+            duty = int(percent) / 100
+            found[line]["edge_loss"][duty] = read_edges(table, holds[line][1], duty, vdd)
+        else:
+            found[name] = read_regulator(table)
+    found["edge_holds"] = holds
+    found["regulator_loads"] = steps
+    return found, cost
+
+
+def fit_params(found):
+    """The model parameters of the interface, and the PFD's effective current and offset by code."""
+    params = {}
+    for line in LINES:
+        table = found[line]["table"]
+        fit.check_table(table, line)
+        params[f"tune_{line}_n"] = len(table)
+        for index, (voltage, delay) in enumerate(table):
+            params[f"tune_{line}_v{index}"] = voltage
+            params[f"tune_{line}_d{index}"] = delay
+        params[f"lag_{line}"] = found[line]["lag"]
+        for duty in DUTIES:
+            ratio, _ = found[line]["edge_loss"][duty]
+            params[f"edge_loss_{line}_{round(100 * duty)}"] = ratio
+        params[f"vreg_gain_{line}"] = found[line]["vreg_gain"]
+    for code in range(8):
+        params[f"pump_up_{code}"] = found[f"pump_up_{code}"]
+        params[f"pump_dn_{code}"] = found[f"pump_dn_{code}"]
+    params["pump_top"] = found["pump_top"]
+    params["pump_bottom"] = found["pump_bottom"]
+    params["c_loop"] = (found["c_loop_fast"] + found["c_loop_slow"]) / 2
+    measured = sorted(found["pfd"].items())
+    params["phase_offset"] = found["pfd"][0]["offset"]
+    params["v_lo"] = found["lo_trip"]
+    params["v_hi"] = found["hi_trip"]
+    params["v_hyst"] = ((found["hi_trip"] - found["hi_release"]) + (found["lo_release"] - found["lo_trip"])) / 2
+    params["vmid"] = found["vmid"]
+    params["reset_tau"] = found["reset_tau"]
+    params["window"] = (found["window_late"] + found["window_early"]) / 2
+    params["late7_ratio"] = found["late7_ratio"]
+    params["late3_ratio"] = found["late3_ratio"]
+    params["kick_watchdog"] = found["watchdog_width"] / SAMPLER_PERIOD
+    params["reg_switch_dip"], switch_tau = fit.largest_dip(
+        [found["regulator_switch_to_slow"], found["regulator_switch_to_fast"]])
+    params["reg_resume_dip"], resume_tau = fit.largest_dip([found[f"regulator_resume_{line}"] for line in LINES])
+    params["reg_tau"] = max(switch_tau, resume_tau)
+    for code in range(8):
+        params[f"pfd_current_{code}"] = fit.interpolate([(key, value["current"]) for key, value in measured], code)
+        params[f"pfd_offset_{code}"] = fit.interpolate([(key, value["offset"]) for key, value in measured], code)
+    return params
