@@ -31,18 +31,31 @@ XMoffpb pbias en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 
 * REFERENCE BRANCH
 XMpref vref pcore vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=4 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.74 $ 4x core: 10 uA
-XRref vref emitter vss sky130_fd_pr__res_xhigh_po_0p35 l=8 $ PTAT drop on top of V_BE
-XQref vss vss emitter sky130_fd_pr__pnp_05v5_W3p40L3p40
+XRref vref emitter vss sky130_fd_pr__res_xhigh_po_0p35 l=7.43 $ PTAT drop that cancels the V_BE slope
+XQref vss vss emitter sky130_fd_pr__pnp_05v5_W3p40L3p40 $ V_BE at 10 uA, the falling half
+* The xhigh_po model turns negative at hundreds of volts, and one operating point (ss, 35 C) parked the emitter
+* at -1.5 GV with vref above vdd. A small junction to vss bounds the emitter and is reverse biased in use.
+XDclamp vss emitter sky130_fd_pr__diode_pw2nd_05v5 area=0.25 perim=2 $ smallest junction, leaks under 1 pA
 cw_vref vref vss 5f $ wire estimate
 cw_emitter emitter vss 1f $ wire estimate
 
 * NBIAS UNIT
-XMpn nbias pcore vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=4 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.74 $ 4x core: 10 uA
-XMnbias nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ shared nbias diode
+XMpn nbias_diode pcore vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=4 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.74 $ 4x core: 10 uA
+XMnbias nbias_diode nbias_diode vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ shared nbias diode
+* The gates hang on the diode through a low-pass, so the mirror's supply ripple does not reach the unit currents.
+XRnbias nbias_diode nbias vss sky130_fd_pr__res_high_po_0p35 l=54 $ 50 kohm: pole near 1.5 MHz with XCnbias
+cw_nbias_diode nbias_diode vss 1f $ wire estimate
 cw_nbias nbias vss 10f $ wire estimate, runs to every block
 
 * PBIAS UNIT
-XMnp pbias nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one nbias unit
+XMnp pbias nbias_diode vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one nbias unit
 XMpbias pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ shared pbias diode
 cw_pbias pbias vss 10f $ wire estimate, runs to every block
+
+* SUPPLY RIPPLE FILTERS
+* Each output is held to its own rail through 20 MHz, so 50 mV of supply ripple leaves vref and the unit
+* currents almost still.
+XCpbias pbias vdd vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=10 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ 1.7 pF to vdd
+XCvref vss vref vss vss sky130_fd_pr__nfet_01v8 w=60 l=10 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32 $ 5 pF: pole near 0.6 MHz
+XCnbias vss nbias vss vss sky130_fd_pr__nfet_01v8 w=24 l=10 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16 $ 2 pF to vss
 .ends

@@ -14,8 +14,8 @@ cw_lgate lgate vss 2f $ wire estimate
 cw_lfold lfold vss 2f $ wire estimate
 
 * THRESHOLD LADDER
-* Identical 24 kohm units keep the end resistance and voltage coefficient out of the ratios (19/5/6/2 of 32).
-XRl1 vss r1 vss sky130_fd_pr__res_xhigh_po_0p35 l=4 $ unit of 32
+* Identical 24 kohm units keep the end resistance and voltage coefficient out of the ratios (19/5/6/1 of 31).
+XRl1 vss r1 vss sky130_fd_pr__res_xhigh_po_0p35 l=4 $ unit of 31
 XRl2 r1 r2 vss sky130_fd_pr__res_xhigh_po_0p35 l=4
 XRl3 r2 r3 vss sky130_fd_pr__res_xhigh_po_0p35 l=4
 XRl4 r3 r4 vss sky130_fd_pr__res_xhigh_po_0p35 l=4
@@ -45,22 +45,21 @@ XRl27 r26 r27 vss sky130_fd_pr__res_xhigh_po_0p35 l=4
 XRl28 r27 r28 vss sky130_fd_pr__res_xhigh_po_0p35 l=4
 XRl29 r28 r29 vss sky130_fd_pr__res_xhigh_po_0p35 l=4
 XRl30 r29 vhi vss sky130_fd_pr__res_xhigh_po_0p35 l=4
-XRl31 vhi r31 vss sky130_fd_pr__res_xhigh_po_0p35 l=4
-XRl32 r31 top vss sky130_fd_pr__res_xhigh_po_0p35 l=4
+XRl31 vhi top vss sky130_fd_pr__res_xhigh_po_0p35 l=4
 cw_top top vss 3f $ wire estimate
 cw_vhi vhi vss 3f $ wire estimate
 cw_mid mid vss 3f $ wire estimate
 cw_vlo vlo vss 3f $ wire estimate
 
 * HIGH COMPARATOR
-* Cross-coupled loads 1.7x the diodes give about 25 mV of hysteresis at 27 C, which rides out the pump ripple.
+* Cross-coupled loads 1.58x the diodes give about 20 mV of hysteresis at 27 C, which rides out the pump ripple.
 XMhitail hitail nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ quarter unit: 2.6 uA
 XMhiinp hix vhi hitail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMhiinm hiy vctrl hitail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ under 10 fF on vctrl
 XMhidx hix hix vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMhidy hiy hiy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMhicx hix hiy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.4 l=1 ad=0.986 as=0.986 pd=7.38 ps=7.38 $ 1.7x diode: hysteresis
-XMhicy hiy hix vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.4 l=1 ad=0.986 as=0.986 pd=7.38 ps=7.38 $ 1.7x diode: hysteresis
+XMhicx hix hiy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.16 l=1 ad=0.916 as=0.916 pd=6.9 ps=6.9 $ 1.58x diode: hysteresis
+XMhicy hiy hix vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.16 l=1 ad=0.916 as=0.916 pd=6.9 ps=6.9 $ 1.58x diode: hysteresis
 XMhisx himir hix vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMhisy hidec hiy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMhimir himir himir vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -82,8 +81,8 @@ XMloinp lox vctrl lotail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.
 XMloinm loy vlo lotail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMlodx lox lox vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMlody loy loy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMlocx lox loy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.4 l=1 ad=0.986 as=0.986 pd=7.38 ps=7.38 $ 1.7x diode: hysteresis
-XMlocy loy lox vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.4 l=1 ad=0.986 as=0.986 pd=7.38 ps=7.38 $ 1.7x diode: hysteresis
+XMlocx lox loy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.16 l=1 ad=0.916 as=0.916 pd=6.9 ps=6.9 $ 1.58x diode: hysteresis
+XMlocy loy lox vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.16 l=1 ad=0.916 as=0.916 pd=6.9 ps=6.9 $ 1.58x diode: hysteresis
 XMlosx lomir lox vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMlosy lodec loy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMlomir lomir lomir vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -104,7 +103,7 @@ cw_vctrl vctrl vss 2f $ wire estimate
 * VMID AMPLIFIER
 * The amplifier servoes a replica of the output stage, so the loop never sees the loop capacitor.
 * It steers the replica current through the pgen diode, which keeps the push gate the only slow node.
-XMvtail vtail nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ full unit: replica recovers within the reset
+XMvtail vtail nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ two units: offset under 6 mV at ff, 125 C, 1.71 V
 XMvin vfold replica vtail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide and long: offset
 XMvfb pgen mid vtail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XMvin
 XMvload vfold vfold vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ mirror load

@@ -27,8 +27,11 @@ meas tran vref_en_end find v(vref_en) at=5.9u
 meas tran vref_off find v(vref_en) at=7.9u
 meas tran nbias_off find v(nbias_en) at=7.9u
 meas tran pbias_off find v(pbias_en) at=7.9u
-meas tran t_ramp when v(vref_ramp)=1.3 cross=1
-meas tran t_en when v(vref_en)=1.3 cross=1 from=2u
+* Settled means within 2 % of the final vref.
+let ramp_level = vref_ramp_end * 0.98
+let en_level = vref_en_end * 0.98
+meas tran t_ramp when v(vref_ramp)=ramp_level cross=1
+meas tran t_en when v(vref_en)=en_level cross=1 from=2u
 let ramp_settle_ns = (t_ramp)*1e9
 let en_settle_ns = (t_en - 2u)*1e9
 let vref_ramp_mv = vref_ramp_end*1000

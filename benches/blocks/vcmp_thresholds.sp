@@ -74,14 +74,17 @@ echo "cmp_lo_release_mv = $&cmp_lo_release_mv"
 echo "cmp_lo_hysteresis_mv = $&cmp_lo_hysteresis_mv"
 
 * RIPPLE AT THE TRIP POINT
-* vctrl parks 1 mV under the high trip point with 4 mV of 800 MHz ripple, and cmp_hi must not move.
+* vctrl rises to 1 mV under the high trip point and parks there with 4 mV of 800 MHz ripple, and cmp_hi must stay
+* low. The rise starts at 1.0 V, because an operating point taken inside the hysteresis may find the comparator set.
 let park = hi_trip - 0.001
-alter @vctl[pwl] = [ 0 $&park 1 $&park ]
+alter @vctl[pwl] = [ 0 1.0 50n 1.0 100n $&park 1 $&park ]
 alter @vripple[sin] = [ 0 0.004 800e6 ]
 tran 10p 300n 0 20p
 let half = v(core)[0]/2
-meas tran hi_low_max max v(cmp_hi) from=50n to=300n
-meas tran hi_low_min min v(cmp_hi) from=50n to=300n
+meas tran hi_low_max max v(cmp_hi) from=150n to=300n
+meas tran hi_low_min min v(cmp_hi) from=150n to=300n
+let cmp_hi_parked_high = hi_low_max gt half
+echo "cmp_hi_parked_high = $&cmp_hi_parked_high"
 let cmp_hi_ripple_swing_mv = (hi_low_max-hi_low_min)*1000
 echo "cmp_hi_ripple_swing_mv = $&cmp_hi_ripple_swing_mv"
 alter @vripple[sin] = [ 0 0 800e6 ]
