@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import math
 import sys
 from pathlib import Path
 
@@ -11,11 +12,16 @@ from ngrun import RunError  # noqa: E402
 
 PS = 1e-12
 STEP = 0.02
-EDGE = 6
+LAG_STEP = 0.05
+TAPS = 9
 
-# The reference that each line is timed with, and the one that must still pass at vctrl = 0 V.
-LINES = {"fast": {"sel_fast": 1, "frequency": 800e6}, "slow": {"sel_fast": 0, "frequency": 600e6}}
-STARVED_CLOCK = {"frequency": 800e6, "duty": 0.45}
+# Each line is locked at its own end of the specification's range, and its band ends are taken at the period it would
+# lock to there. The first guesses only start the period search.
+LINES = {
+    "fast": {"sel_fast": 1, "lock": 800e6, "guess": {"lo": 2.1e-9, "mid": 1.55e-9, "hi": 1.15e-9}},
+    "slow": {"sel_fast": 0, "lock": 600e6, "guess": {"lo": 2.7e-9, "mid": 1.95e-9, "hi": 1.4e-9}},
+}
+DUTIES = (0.45, 0.55)
 
 SUPPLY_AND_REFERENCES = """
 vvdd vdd 0 {vdd}
@@ -27,6 +33,21 @@ ron on_src on 1k
 ccmp_hi cmp_hi 0 5f
 ccmp_lo cmp_lo 0 5f
 """
+
+LINE_AND_LOADS = """
+vsel sel_src 0 {select}
+rsel sel_src sel_fast 1k
+vref_in ref_src 0 pulse(0 {vdd} 0 40p 40p 585p 1.25n)
+rref ref_src ref_in 50
+xinbuf vdd 0 ref_in ref refb inbuf
+cdivider ref 0 20f
+vvreg_sense vreg vreg_line 0
+xline vreg_line 0 ref refb sel_fast vctrl nbias t0 t1 t2 t3 t4 t5 t6 t7 t8 dline_pair
+xbuf vdd 0 t0 t1 t2 t3 t4 t5 t6 t7 t8 clk0 clk1 clk2 clk3 clk4 clk5 clk6 clk7 clk8
++ obs0 obs1 obs2 obs3 obs4 obs5 obs6 obs7 obs8 phase_buf
+"""
+
+CLOCKS = " ".join(f"v(clk{n})" for n in range(TAPS))
 
 
 def thresholds_body(vdd):
@@ -46,152 +67,307 @@ echo "vref = $&vref_op"
 tran 2n 84u 0 20n
 let v_hi_trip = -1
 let v_lo_trip = -1
-let v_hi_release = -1
-let v_lo_release = -1
 meas tran v_hi_trip find v(vctrl) when v(cmp_hi)={vdd / 2} rise=1
-meas tran v_lo_release find v(vctrl) when v(cmp_lo)={vdd / 2} fall=1
-meas tran v_hi_release find v(vctrl) when v(cmp_hi)={vdd / 2} fall=1
 meas tran v_lo_trip find v(vctrl) when v(cmp_lo)={vdd / 2} rise=1
 echo "v_hi = $&v_hi_trip"
 echo "v_lo = $&v_lo_trip"
-echo "v_hi_release = $&v_hi_release"
-echo "v_lo_release = $&v_lo_release"
 .endc
 """
 
 
-def line_body(vdd, line, voltages):
-    period = 1 / line["frequency"]
-    starved_period = 1 / STARVED_CLOCK["frequency"]
-    starved_high = STARVED_CLOCK["duty"] * starved_period - 40e-12
-    loads = "\n".join(f"cload{n} clk{n} 0 20f\ncobs{n} obs{n} 0 15f" for n in range(9))
-    points = []
-    for tag, voltage in voltages.items():
-        chain = "\n".join(
-            f"let tap{n}_{tag} = -1\n"
-            f"meas tran tap{n}_{tag} when v(clk{n})={vdd / 2} rise=1 td=$&tap{n - 1}_{tag}\n"
-            f"let stage{n}_{tag}_ps = (tap{n}_{tag} - tap{n - 1}_{tag}) * 1e12\n"
-            f'echo "stage{n}_{tag}_ps = $&stage{n}_{tag}_ps"'
-            for n in range(1, 9))
-        points.append(f"""alter vvctrl dc = {voltage:.5f}
-tran 1p {(EDGE + 4) * period + 4e-9:.6g} 0 {period / 50:.6g}
-let tap0_{tag} = -1
-meas tran tap0_{tag} when v(clk0)={vdd / 2} rise={EDGE}
-{chain}
-meas tran ireg_{tag} avg i(vvreg_sense) from={(EDGE - 2) * period:.6g} to={EDGE * period:.6g}
+def line_deck(vdd, line, points, regulator=True, vreg=None, forced=False, preload=0.0):
+    """One line on the regulator (or on a fixed vreg), the reference at the pad, every tap loaded.
+
+    points holds (tag, control, period, duty, cycles, extra nodes, current window); control is a vctrl level or a
+    list of pwl pairs. Each point writes its clocks to <tag>.txt and prints the mean vreg current over its window.
+    The operating point carries preload on vreg, so the regulator starts near its loaded state instead of dipping
+    for hundreds of nanoseconds once the line switches.
+    """
+    name = "fast" if line["sel_fast"] else "slow"
+    loads = "\n".join(f"cload{n} clk{n} 0 20f\ncobs{n} obs{n} 0 15f" for n in range(TAPS))
+    if regulator:
+        supply = SUPPLY_AND_REFERENCES.format(vdd=vdd) + f"ipreload vreg 0 pwl(0 {preload:.4g} 10p 0)\n"
+    else:
+        supply = (f"vvdd vdd 0 {vdd}\nvon on 0 {vdd}\nxbias vdd 0 on vref nbias pbias bias\n"
+                  f"vvreg vreg 0 {vreg:.5f}\n")
+    if forced:
+        # Starving devices fully on: the gates are held at the rails, as the idle state of a line also does.
+        supply += f"vforce_p xline.pstarve_{name} 0 0\nvforce_n xline.nstarve_{name} 0 {vreg:.5f}\n"
+    runs = []
+    for tag, control, period, duty, cycles, extra, window in points:
+        high = duty * period - 40e-12
+        stop = cycles * period
+        nodes = CLOCKS + "".join(f" v({node})" for node in extra)
+        if isinstance(control, (list, tuple)):
+            pairs = " ".join(f"{moment:.6g} {level:.5f}" for moment, level in control)
+            set_control = f"alter @vvctrl[pwl] = [ {pairs} ]\n"
+        else:
+            set_control = f"alter @vvctrl[pwl] = [ 0 {control:.5f} 1 {control:.5f} ]\n"
+        start, end = window if window else (stop - 4 * period, stop)
+        runs.append(f"""{set_control}alter @vref_in[pulse] = [ 0 {vdd} 0 40p 40p {high:.6g} {period:.6g} ]
+tran 5p {stop:.6g} 0 {period / 40:.4g}
+wrdata {tag}.txt {nodes}
+meas tran ireg_{tag} avg i(vvreg_sense) from={start:.6g} to={end:.6g}
 let ireg_{tag}_ua = ireg_{tag} * 1e6
 echo "ireg_{tag}_ua = $&ireg_{tag}_ua"
 """)
     return f"""
-{SUPPLY_AND_REFERENCES.format(vdd=vdd)}
-vvctrl vctrl 0 1.0
-vsel sel_src 0 {vdd if line["sel_fast"] else 0}
-rsel sel_src sel_fast 1k
-vref_in ref_src 0 pulse(0 {vdd} 0 40p 40p {period / 2 - 40e-12:.6g} {period:.6g})
-rref ref_src ref_in 50
-xinbuf vdd 0 ref_in ref refb inbuf
-vvreg_sense vreg vreg_line 0
-xline vreg_line 0 ref refb sel_fast vctrl nbias t0 t1 t2 t3 t4 t5 t6 t7 t8 dline_pair
-xbuf vdd 0 t0 t1 t2 t3 t4 t5 t6 t7 t8 clk0 clk1 clk2 clk3 clk4 clk5 clk6 clk7 clk8
-+ obs0 obs1 obs2 obs3 obs4 obs5 obs6 obs7 obs8 phase_buf
+{supply}
+vvctrl vctrl 0 pwl(0 1.0 1 1.0)
+{LINE_AND_LOADS.format(vdd=vdd, select=vdd if line["sel_fast"] else 0)}
 {loads}
 
 .control
-option method=trap
-{"".join(points)}
-alter vvctrl dc = 0
-alter @vref_in[pulse] = [ 0 {vdd} 0 40p 40p {starved_high:.6g} {starved_period:.6g} ]
-tran 1p {24 * starved_period:.6g} 0 {starved_period / 50:.6g}
-let starved_edges_last = -1
-meas tran starved_edges_last when v(clk8)={vdd / 2} rise=16
-let starved_at_ns = starved_edges_last * 1e9
-echo "starved_clk8_16th_rise_ns = $&starved_at_ns"
+option method=trap reltol=2e-3
+set wr_singlescale
+set wr_vecnames
+op
+let vreg_line_op = v(vreg_line)
+let static_op = i(vvreg_sense) * 1e6
+echo "vreg_line = $&vreg_line_op"
+echo "static_ua = $&static_op"
+{"".join(runs)}
 .endc
 """
 
 
-def valid_stages(stages, period):
-    """True when every tap followed the one before within half a period, so the taps belong to one edge.
+def clock_edges(table, vdd):
+    time = measure.column(table, "time")
+    return [measure.crossings(time, measure.column(table, f"v(clk{n})"), vdd / 2, edge)
+            for edge in ("rise", "fall") for n in range(TAPS)]
 
-    The delay is summed tap by tap because a stage is far shorter than a period, while pairing CLK0 and CLK8
-    edges by their count goes a whole period wrong when the line swallows its first edge.
-    """
-    return len(stages) == 8 and all(0 < stage < period / 2 for stage in stages)
+
+def timing(folder, tag, vdd, period, settle):
+    """Delay and stage delays of the last complete rising and falling edges through the taps."""
+    table = measure.read_table(folder / f"{tag}.txt")
+    edges = clock_edges(table, vdd)
+    rising, falling = edges[:TAPS], edges[TAPS:]
+    limit = period * 0.6
+    rises = measure.edge_chains(rising, settle, limit)
+    falls = measure.edge_chains(falling, settle, limit)
+    if not rises or not falls:
+        raise MeasureError(f"{folder / tag}: no complete edge through the taps after {settle:g} s")
+    rise, fall = rises[-1], falls[-1]
+    return {"delay": rise[-1] - rise[0], "rise": measure.stage_delays(rise), "fall": measure.stage_delays(fall),
+            "table": table}
+
+
+def ramp_limit(folder, tag, vdd, period, settle):
+    """Longest D/T of an edge that got through before the first lost edge, on a run whose vctrl ramps down."""
+    table = measure.read_table(folder / f"{tag}.txt")
+    rising = clock_edges(table, vdd)[:TAPS]
+    end = measure.column(table, "time")[-1]
+    lost = end
+    for edges in rising:
+        kept = [moment for moment in edges if moment >= settle]
+        gaps = [later for earlier, later in zip(kept, kept[1:]) if later - earlier > 1.5 * period]
+        if not kept or kept[0] > settle + 1.5 * period:
+            lost = min(lost, settle)
+        if gaps:
+            lost = min(lost, gaps[0])
+        if kept and end - kept[-1] > 1.5 * period:
+            lost = min(lost, kept[-1] + period)
+    chains = measure.edge_chains(rising, settle, period * 0.6)
+    points = [((chain[-1] - chain[0]) / period, True) for chain in chains if chain[-1] < lost]
+    if lost < end:
+        points.append((None, False))
+    return measure.edge_limit(points)
+
+
+def rail_rise_fall(table, name, vdd_line, period):
+    """Rise and fall delay of one rail inverter in the middle of the line (rail a, stage 4 to stage 5)."""
+    time = measure.column(table, "time")
+    start = time[-1] - 3 * period
+    level = vdd_line / 2
+    node4 = measure.column(table, f"v(xline.a4_{name})")
+    node5 = measure.column(table, f"v(xline.a5_{name})")
+    up4 = [t for t in measure.crossings(time, node4, level, "rise") if t >= start]
+    down4 = [t for t in measure.crossings(time, node4, level, "fall") if t >= start]
+    up5 = measure.crossings(time, node5, level, "rise")
+    down5 = measure.crossings(time, node5, level, "fall")
+    if not up4 or not down4:
+        raise MeasureError("no edge on the rail node a4 in the last periods")
+    fall = min(t for t in down5 + [math.inf] if t > up4[0]) - up4[0]
+    rise = min(t for t in up5 + [math.inf] if t > down4[0]) - down4[0]
+    if not (0 < fall < period / 2 and 0 < rise < period / 2):
+        raise MeasureError("rail a4 to a5 edges do not pair within half a period")
+    return rise, fall
+
+
+def run_line_points(corner, vdd, jobs):
+    """jobs: (folder name, line, points, options). Decks run side by side, two at a time."""
+    decks = []
+    for folder, line, points, options in jobs:
+        body = line_deck(vdd, line, points, **options)
+        deck = ngrun.write_deck(corner.folder / folder, f"lines {folder}", corner, body)
+        decks.append((deck, ["vreg_line", "static_ua"] + [f"ireg_{point[0]}_ua" for point in points]))
+    results = []
+    for index in range(0, len(decks), 2):
+        results += ngrun.run_all(decks[index:index + 2])
+    return results
+
+
+def preload(current, static):
+    return max(current - static, 0.0) * 1e-6
 
 
 def main():
     corner = ngrun.corner_from_environment()
     vdd = corner.vdd
+    cpu, points = 0.0, 0
 
+    # COMPARATOR THRESHOLDS
     deck = ngrun.write_deck(corner.folder / "thresholds", "comparator thresholds", corner, thresholds_body(vdd))
-    levels = ngrun.run_all([(deck, ["v_hi", "v_lo", "vmid", "vreg", "vref"])])[0].figures
+    result = ngrun.run_all([(deck, ["v_hi", "v_lo", "vmid", "vreg", "vref"])])[0]
+    cpu += result.cpu_seconds
+    levels = result.figures
     v_lo, v_hi, v_mid = levels["v_lo"], levels["v_hi"], levels["vmid"]
     if not 0.3 < v_lo < v_mid < v_hi < vdd:
         raise MeasureError(f"comparator thresholds out of order: {v_lo:.3f} {v_mid:.3f} {v_hi:.3f}")
+    voltages = {"lo": v_lo, "mid": v_mid, "hi": v_hi}
 
-    voltages = {"lo": v_lo, "lo_m": v_lo - STEP, "lo_p": v_lo + STEP, "mid": v_mid,
-                "hi": v_hi, "hi_m": v_hi - STEP, "hi_p": v_hi + STEP, "zero": 0.0}
+    # FIRST PASS AT THE GUESSED PERIODS
     jobs = []
     for name, line in LINES.items():
-        deck = ngrun.write_deck(corner.folder / name, f"line {name}", corner, line_body(vdd, line, voltages))
-        needed = ([f"stage{n}_{tag}_ps" for tag in voltages for n in range(1, 9)]
-                  + ["starved_clk8_16th_rise_ns", "ireg_mid_ua"])
-        jobs.append((deck, needed))
-    measures = [f"tap{n}_{tag}" for n in range(9) for tag in voltages]
-    results = ngrun.run_all(jobs, may_fail=["starved_edges_last"] + measures)
+        first = [(tag, voltage, line["guess"][tag], 0.5, 3, (), None) for tag, voltage in voltages.items()]
+        first.append(("zero", 0.0, 3.5e-9, 0.5, 3, (), None))
+        jobs.append((f"{name}_first", line, first, {"preload": 400e-6}))
+    results = run_line_points(corner, vdd, jobs)
+    cpu += sum(result.cpu_seconds for result in results)
+    points += sum(len(job[2]) for job in jobs)
+    first, current, vreg_line, static = {}, {}, {}, {}
+    for (name, line), result, job in zip(LINES.items(), results, jobs):
+        vreg_line[name] = result.figures["vreg_line"]
+        static[name] = result.figures["static_ua"]
+        first[name], current[name] = {}, {}
+        for tag, _, period, _, _, _, _ in job[2]:
+            first[name][tag] = timing(result.log.parent, tag, vdd, period, period / 2)["delay"]
+            current[name][tag] = result.figures[f"ireg_{tag}_ua"]
 
-    delays, cpu = {}, sum(result.cpu_seconds for result in results)
-    for (name, line), result in zip(LINES.items(), results):
-        figures = result.figures
-        period = 1 / line["frequency"]
-        delay = {}
-        for tag in voltages:
-            stages = [figures[f"stage{n}_{tag}_ps"] * PS for n in range(1, 9)]
-            if valid_stages(stages, period):
-                delay[tag] = sum(stages)
-        delays[name] = delay
-        ngrun.report(f"{name}_points_without_clock", len(voltages) - len(delay))
-        if {"lo", "hi"} <= delay.keys():
-            ngrun.report(f"{name}_tuning_ratio", delay["lo"] / delay["hi"])
-        for tag in ("lo", "mid", "hi"):
-            if tag in delay:
-                ngrun.report(f"{name}_d_v{tag}_ps", delay[tag] / PS)
-                ngrun.report(f"{name}_stage_v{tag}_ps", delay[tag] / 8 / PS)
-        gains = {}
-        for tag, centre in (("lo", v_lo), ("hi", v_hi)):
-            if {f"{tag}_m", f"{tag}_p"} <= delay.keys():
-                gains[tag] = measure.line_gain(centre - STEP, delay[f"{tag}_m"], centre + STEP, delay[f"{tag}_p"])
-                ngrun.report(f"{name}_kdl_v{tag}_ps_per_v", gains[tag] / PS)
-        if len(gains) == 2:
-            ngrun.report(f"{name}_kdl_ratio", gains["lo"] / gains["hi"])
-        fit = None
-        if {"lo", "mid", "hi"} <= delay.keys():
-            try:
-                fit = measure.hyperbolic_fit([(v_lo, delay["lo"]), (v_mid, delay["mid"]), (v_hi, delay["hi"])])
-            except MeasureError as error:
-                print(f"note: {name} line, no starved share: {error}")
-        ngrun.report(f"{name}_starved_share_fitted", int(fit is not None))
-        if fit is not None:
-            ngrun.report(f"{name}_starved_share_vlo", measure.starved_share(fit, v_lo))
-            ngrun.report(f"{name}_starved_share_vhi", measure.starved_share(fit, v_hi))
-        ngrun.report(f"{name}_clock_reaches_clk8_at_0v_50pct", int("zero" in delay))
-        if "zero" in delay:
-            ngrun.report(f"{name}_d_zero_ps", delay["zero"] / PS)
-        ngrun.report(f"{name}_vreg_current_vmid_ua", figures["ireg_mid_ua"])
-        starved_rise = figures["starved_clk8_16th_rise_ns"] * 1e-9
-        ngrun.report(f"{name}_clock_reaches_clk8_at_0v", int(starved_rise > 0))
+    # BAND ENDS AT THEIR OWN PERIOD, K_DL AND THE UNSTARVED FLOOR
+    jobs = []
+    for name, line in LINES.items():
+        band = []
+        # The band end is the mean of the two points 20 mV to either side, which differs from the delay at the
+        # threshold by under 0.2 % on these curves.
+        for tag in ("lo", "hi"):
+            period = first[name][tag]
+            rail = (f"xline.a4_{name}", f"xline.a5_{name}") if tag == "hi" else ()
+            band.append((f"{tag}_m", voltages[tag] - STEP, period, 0.5, 4, rail, None))
+            band.append((f"{tag}_p", voltages[tag] + STEP, period, 0.5, 4, (), None))
+        load = preload(current[name]["mid"], static[name]) * first[name]["mid"] / first[name]["hi"]
+        jobs.append((f"{name}_band", line, band, {"preload": load}))
+    for name, line in LINES.items():
+        floor = [("floor", v_hi, 0.7 * first[name]["hi"], 0.5, 4, (), None)]
+        jobs.append((f"{name}_floor", line, floor, {"regulator": False, "vreg": vreg_line[name], "forced": True}))
+    results = run_line_points(corner, vdd, jobs)
+    cpu += sum(result.cpu_seconds for result in results)
+    points += sum(len(job[2]) for job in jobs)
 
+    figures = {}
+    for (name, line), band, floor, band_job in zip(LINES.items(), results[:2], results[2:], jobs[:2]):
+        delay, measured = {}, {}
+        for tag, _, period, _, cycles, _, _ in band_job[2]:
+            measured[tag] = timing(band.log.parent, tag, vdd, period, period / 2)
+            delay[tag] = measured[tag]["delay"]
+        delay["mid"] = first[name]["mid"]
+        for tag in ("lo", "hi"):
+            delay[tag] = (delay[f"{tag}_m"] + delay[f"{tag}_p"]) / 2
+        floor_delay = timing(floor.log.parent, "floor", vdd, 0.7 * first[name]["hi"], 0.35 * first[name]["hi"])
+        floor_delay = floor_delay["delay"]
+        gains = {tag: measure.line_gain(voltages[tag] - STEP, delay[f"{tag}_m"], voltages[tag] + STEP,
+                                        delay[f"{tag}_p"]) for tag in ("lo", "hi")}
+        if min(gains.values()) <= 0:
+            raise MeasureError(f"{name} line: the delay does not fall with vctrl at a threshold")
+        rise, fall = rail_rise_fall(measured["hi_m"]["table"], name, vreg_line[name], delay["hi"])
+        figures[name] = {
+            "d_vlo_ps": delay["lo"] / PS, "d_vmid_ps": delay["mid"] / PS, "d_vhi_ps": delay["hi"] / PS,
+            "d_floor_ps": floor_delay / PS, "starved_share": 1 - floor_delay / delay["hi"],
+            "tuning_ratio": delay["lo"] / delay["hi"],
+            "kdl_vlo_ps_per_v": gains["lo"] / PS, "kdl_vhi_ps_per_v": gains["hi"] / PS,
+            "kdl_ratio": gains["lo"] / gains["hi"],
+            "stage_vlo_ps": delay["lo"] / 8 / PS, "stage_vmid_ps": delay["mid"] / 8 / PS,
+            "stage_vhi_ps": delay["hi"] / 8 / PS,
+            "d_zero_ps": first[name]["zero"] / PS,
+            "rise_fall_pct": 100 * measure.worst_mismatch([rise], [fall]),
+            "tap_rise_fall_pct": 100 * measure.worst_mismatch(measured["hi_m"]["rise"], measured["hi_m"]["fall"]),
+            "curve": [(0.0, first[name]["zero"])] + [(voltages[tag], delay[tag]) for tag in voltages],
+        }
+
+    # EDGES, CONTROL LAG AND LINE CURRENT
+    # Each edge run ramps vctrl down from D = 1.1 T to D = 1.6 T over six periods, so one run finds the D/T at
+    # which the first edge is lost. The lag run lets the bias of the line settle for eight periods before its step.
+    jobs, lags = [], []
+    for name, line in LINES.items():
+        curve = figures[name]["curve"]
+        periods = {"top": figures[name]["d_vhi_ps"] * PS}
+        if name == "fast":
+            periods["lock"] = 1 / line["lock"]
+        ramps = []
+        for where, period in periods.items():
+            begin = measure.control_for_delay(curve, 1.1 * period)
+            end = max(0.0, measure.control_for_delay(curve, 1.6 * period))
+            ramp = [(0.0, begin), (2 * period, begin), (8 * period, end), (9 * period, end)]
+            for duty in DUTIES:
+                ramps.append((f"edge_{where}_{round(duty * 100)}", ramp, period, duty, 9, (), None))
+        load = preload(current[name]["mid"], static[name]) * first[name]["mid"] * line["lock"]
+        jobs.append((f"{name}_edges", line, ramps, {"preload": load}))
+        period = 1 / line["lock"]
+        voltage = measure.control_for_delay(curve, period)
+        step_at = 8.3 * period
+        step = [(0.0, voltage), (step_at, voltage), (step_at + 20e-12, voltage + LAG_STEP)]
+        lags.append((f"{name}_lag", line, [("lag", step, period, 0.5, 15, (), (4 * period, 8 * period))],
+                     {"preload": load}))
+        figures[name]["lock_vctrl"] = voltage
+        figures[name]["lag_step_at"] = step_at
+    jobs += lags
+    results = run_line_points(corner, vdd, jobs)
+    cpu += sum(result.cpu_seconds for result in results)
+    points += sum(len(job[2]) for job in jobs)
+
+    for (name, line), edges, lag, job in zip(LINES.items(), results[:2], results[2:], jobs[:2]):
+        limits = {}
+        for tag, _, period, duty, _, _, _ in job[2]:
+            where = tag.split("_")[1]
+            limits[(where, duty)] = ramp_limit(edges.log.parent, tag, vdd, period, 1.5 * period)
+        for duty in DUTIES:
+            percent = round(duty * 100)
+            found = {where: value for (where, of), value in limits.items() if of == duty}
+            figures[name][f"edge_limit_{percent}"] = min(found.values())
+            for where, value in found.items():
+                figures[name][f"edge_limit_{percent}_{where}"] = value
+
+        period = 1 / line["lock"]
+        table = measure.read_table(lag.log.parent / "lag.txt")
+        rising = clock_edges(table, vdd)[:TAPS]
+        chains = measure.edge_chains(rising, figures[name]["lag_step_at"] - 3 * period, period * 0.6)
+        if len(chains) < 6:
+            raise MeasureError(f"{name} line lag run: only {len(chains)} complete edges")
+        launches = [chain[0] for chain in chains]
+        delays = [chain[-1] - chain[0] for chain in chains]
+        tau = measure.lag_fit(launches, delays, figures[name]["lag_step_at"])
+        before = [chain for chain in chains if chain[-1] < figures[name]["lag_step_at"]]
+        figures[name]["lag_tau_ns"] = tau * 1e9
+        figures[name]["lag_ns"] = measure.lag_settling(launches, delays, figures[name]["lag_step_at"]) * 1e9
+        figures[name]["spacing_ps"] = measure.spacing_spread(measure.stage_delays(before[-1])) / PS
+        figures[name]["lock_delay_ps"] = (before[-1][-1] - before[-1][0]) / PS
+        figures[name]["vreg_current_ua"] = lag.figures["ireg_lag_ua"]
+
+    # REPORT
     ngrun.report("v_lo", v_lo)
     ngrun.report("v_hi", v_hi)
     ngrun.report("vmid", v_mid)
     ngrun.report("vreg", levels["vreg"])
-    # A range end where the line lost the clock has no figure, and its row reads as not measured.
-    if "lo" in delays["slow"]:
-        ngrun.report("slow_fmin_mhz", 1 / delays["slow"]["lo"] / 1e6)
-    if "hi" in delays["fast"]:
-        ngrun.report("fast_fmax_mhz", 1 / delays["fast"]["hi"] / 1e6)
-    if "lo" in delays["fast"] and "hi" in delays["slow"]:
-        ngrun.report("overlap_pct", 100 * (delays["fast"]["lo"] / delays["slow"]["hi"] - 1))
+    for name in LINES:
+        ngrun.report(f"{name}_vreg_line", vreg_line[name])
+        for key, value in figures[name].items():
+            if key not in ("curve", "lag_step_at"):
+                ngrun.report(f"{name}_{key}", value)
+    fast, slow = figures["fast"], figures["slow"]
+    ngrun.report("slow_fmin_mhz", 1e6 / slow["d_vlo_ps"])
+    ngrun.report("fast_fmax_mhz", 1e6 / fast["d_vhi_ps"])
+    ngrun.report("overlap_pct", 100 * (fast["d_vlo_ps"] / slow["d_vhi_ps"] - 1))
+    ngrun.report("points", points)
     ngrun.report("cpu_s", cpu)
 
 

@@ -206,3 +206,213 @@ def starved_share(fit, v):
     d_f, c, v0 = fit
     starved = c / (v - v0)
     return starved / (d_f + starved)
+
+
+# LINE TIMING
+
+def edge_chain(tap_edges, start, limit):
+    """One edge followed through taps 0..N: the first tap-0 edge at or after start, then on each tap the first edge
+    after the tap before, taken only if it follows within limit. Returns the list of times, or None when a tap has
+    no such edge."""
+    if len(tap_edges) < 2:
+        raise MeasureError("need at least two taps")
+    first = [moment for moment in tap_edges[0] if moment >= start]
+    if not first:
+        return None
+    chain = [first[0]]
+    for edges in tap_edges[1:]:
+        later = [moment for moment in edges if moment > chain[-1]]
+        if not later or later[0] - chain[-1] > limit:
+            return None
+        chain.append(later[0])
+    return chain
+
+
+def edge_chains(tap_edges, start, limit):
+    """Every complete chain whose tap-0 edge lies at or after start, in order."""
+    chains = []
+    for launch in tap_edges[0]:
+        if launch < start:
+            continue
+        chain = edge_chain(tap_edges, launch, limit)
+        if chain is not None:
+            chains.append(chain)
+    return chains
+
+
+def stage_delays(chain):
+    return [later - earlier for earlier, later in zip(chain, chain[1:])]
+
+
+def edges_kept(tap_edges, start, period, count):
+    """True when every tap has at least count rising edges after start and none of their gaps departs from the
+    period by more than half a period, so no edge was lost or doubled."""
+    for edges in tap_edges:
+        kept = [moment for moment in edges if moment >= start]
+        if len(kept) < count:
+            return False
+        if any(abs(later - earlier - period) > period / 2 for earlier, later in zip(kept, kept[1:])):
+            return False
+    return True
+
+
+def worst_mismatch(first, second):
+    """Largest |a - b| over pairs, relative to the mean of the pair; both lists in the same order."""
+    if not first or len(first) != len(second):
+        raise MeasureError("mismatch needs two lists of the same, non-zero length")
+    worst = 0.0
+    for a, b in zip(first, second):
+        mean = (a + b) / 2
+        if mean <= 0:
+            raise MeasureError("mismatch of non-positive delays")
+        worst = max(worst, abs(a - b) / mean)
+    return worst
+
+
+def spacing_spread(stages):
+    """Largest |stage - mean stage| of one edge through the taps."""
+    if not stages:
+        raise MeasureError("no stages")
+    mean = sum(stages) / len(stages)
+    return max(abs(stage - mean) for stage in stages)
+
+
+def edge_limit(points):
+    """Longest delay-to-period ratio carried before the first lost edge.
+
+    points holds (ratio, carried) in order of rising delay; the ratio of a point that lost edges may be None, since
+    its delay cannot be measured. Fails when the first point already loses edges.
+    """
+    if not points:
+        raise MeasureError("no edge points")
+    best = None
+    for ratio, carried in points:
+        if not carried:
+            break
+        if ratio is None:
+            raise MeasureError("a carried point without a delay")
+        best = ratio if best is None else max(best, ratio)
+    if best is None:
+        raise MeasureError("the line loses edges at the first point")
+    return best
+
+
+# CONTROL LAG
+
+def lag_response(launches, delays, step_time, tau):
+    """Share of the final change in each delay, for a state that follows a step at step_time with time constant tau.
+
+    An edge launched at t with delay D sees the state averaged over its own passage from t to t + D.
+    """
+    shares = []
+    for launch, delay in zip(launches, delays):
+        begin, end = launch - step_time, launch - step_time + delay
+        if end <= 0:
+            shares.append(0.0)
+            continue
+        begin = max(begin, 0.0)
+        integral = (end - begin) - tau * (math.exp(-begin / tau) - math.exp(-end / tau))
+        shares.append(integral / delay)
+    return shares
+
+
+def lag_fit(launches, delays, step_time):
+    """Time constant of the line delay after a control step, least squares over a grid and a golden-section refine.
+
+    Needs edges launched well before and after the step.
+    """
+    if len(launches) != len(delays) or len(launches) < 4:
+        raise MeasureError("lag fit needs at least four edges with their delays")
+    if not any(launch + delay < step_time for launch, delay in zip(launches, delays)):
+        raise MeasureError("no edge passed the line before the step")
+    if not any(launch > step_time for launch in launches):
+        raise MeasureError("no edge was launched after the step")
+    mean_delay = sum(delays) / len(delays)
+
+    def residual(tau):
+        shares = lag_response(launches, delays, step_time, tau)
+        count = len(shares)
+        sum_x, sum_y = sum(shares), sum(delays)
+        sum_xx = sum(x * x for x in shares)
+        sum_xy = sum(x * y for x, y in zip(shares, delays))
+        determinant = count * sum_xx - sum_x * sum_x
+        if determinant <= 0:
+            return float("inf"), 0.0
+        change = (count * sum_xy - sum_x * sum_y) / determinant
+        start = (sum_y - change * sum_x) / count
+        error = sum((start + change * x - y) ** 2 for x, y in zip(shares, delays))
+        return error, change
+
+    grid = [mean_delay * 1e-3 * 1.25 ** n for n in range(60)]
+    errors = [residual(tau)[0] for tau in grid]
+    best = min(range(len(grid)), key=errors.__getitem__)
+    low, high = grid[max(best - 1, 0)], grid[min(best + 1, len(grid) - 1)]
+    golden = (math.sqrt(5) - 1) / 2
+    for _ in range(40):
+        left, right = high - golden * (high - low), low + golden * (high - low)
+        if residual(left)[0] < residual(right)[0]:
+            high = right
+        else:
+            low = left
+    tau = (low + high) / 2
+    if residual(tau)[1] == 0:
+        raise MeasureError("the delay did not move after the step")
+    return tau
+
+
+def lag_settling(launches, delays, step_time, tolerance=0.1):
+    """Time from the step until the delay stays within tolerance of its whole change.
+
+    Each delay is stamped at the middle of its passage. The change runs from the mean of the edges that passed
+    before the step to the last edge, and the crossing is interpolated in the logarithm of the residual.
+    """
+    if len(launches) != len(delays) or len(launches) < 4:
+        raise MeasureError("settling needs at least four edges with their delays")
+    before = [delay for launch, delay in zip(launches, delays) if launch + delay < step_time]
+    after = [(launch + delay / 2 - step_time, delay) for launch, delay in zip(launches, delays) if launch > step_time]
+    if not before or len(after) < 3:
+        raise MeasureError("settling needs edges before the step and three after it")
+    initial, final = sum(before) / len(before), after[-1][1]
+    change = final - initial
+    if change == 0:
+        raise MeasureError("the delay did not move after the step")
+    residuals = [(stamp, abs((delay - final) / change)) for stamp, delay in after]
+    if residuals[-2][1] > tolerance:
+        raise MeasureError("the delay has not settled by the end of the run")
+    outside = [index for index, (_, share) in enumerate(residuals[:-1]) if share > tolerance]
+    if not outside:
+        return residuals[0][0]
+    index = outside[-1]
+    (t1, r1), (t2, r2) = residuals[index], residuals[index + 1]
+    if r2 <= 0:
+        return t2
+    return t1 + (t2 - t1) * math.log(r1 / tolerance) / math.log(r1 / r2)
+
+
+def settling_time(tau, tolerance=0.1):
+    """Time for a first-order lag to come within tolerance of its final value."""
+    if tau <= 0 or not 0 < tolerance < 1:
+        raise MeasureError("settling needs a positive time constant and a tolerance between 0 and 1")
+    return tau * math.log(1 / tolerance)
+
+
+def control_for_delay(curve, delay):
+    """Control voltage at which a falling delay curve reaches delay, linear in log(delay) between points.
+
+    curve holds (vctrl, delay) pairs; beyond the ends the outer segment is extended.
+    """
+    points = sorted(curve)
+    if len(points) < 2:
+        raise MeasureError("need two points of the tuning curve")
+    if any(later[1] >= earlier[1] for earlier, later in zip(points, points[1:])):
+        raise MeasureError("the delay does not fall with the control voltage")
+    if delay <= 0:
+        raise MeasureError("delay must be positive")
+    target = math.log(delay)
+    logs = [(v, math.log(d)) for v, d in points]
+    for (v1, l1), (v2, l2) in zip(logs, logs[1:]):
+        if l2 <= target <= l1:
+            break
+    else:
+        (v1, l1), (v2, l2) = (logs[0], logs[1]) if target > logs[0][1] else (logs[-2], logs[-1])
+    return v1 + (target - l1) * (v2 - v1) / (l2 - l1)

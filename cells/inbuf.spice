@@ -14,10 +14,12 @@ XMP3 comp_mid vss in_b vdd sky130_fd_pr__pfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.52
 XMN3 comp_mid vdd in_b vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38 $ delay trim against XMN2
 
 * OUTPUT DRIVERS
-XMP4 refb true_mid vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 30 fF load in 40 ps
-XMN4 refb true_mid vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 30 fF load in 40 ps
-XMP5 ref comp_mid vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ equal to XMP4
-XMN5 ref comp_mid vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ equal to XMN4
+* The two paths to ref and refb differ, so each driver pair is trimmed until both outputs keep the pad duty at tt
+* (within 1.2 % at ss and ff). The line loses a short phase first, so a duty error here costs edge margin.
+XMP4 refb true_mid vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ 30 fF load in 40 ps, trimmed with XMN4 for the duty of refb
+XMN4 refb true_mid vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78 $ 30 fF load in 40 ps, trimmed with XMP4
+XMP5 ref comp_mid vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ trimmed with XMN5 for the duty of ref
+XMN5 ref comp_mid vss vss sky130_fd_pr__nfet_01v8 w=3.6 l=0.15 ad=1.044 as=1.044 pd=7.78 ps=7.78 $ trimmed with XMP5
 
 * OUTPUT ALIGNMENT
 XMP6 ref refb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak, a sixth of the driver

@@ -192,16 +192,6 @@ def test_hyperbolic_fit_refuses_a_negative_fixed_delay():
         measure.hyperbolic_fit([(0.78, 1927 * PS), (1.0, 1555 * PS), (1.26, 1172 * PS)])
 
 
-def test_stage_chain_needs_eight_short_stages():
-    sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
-    import lines
-
-    assert lines.valid_stages([150 * PS] * 8, PERIOD)
-    assert not lines.valid_stages([150 * PS] * 7, PERIOD)
-    assert not lines.valid_stages([150 * PS] * 7 + [700 * PS], PERIOD)
-    assert not lines.valid_stages([150 * PS] * 7 + [-1e12 * PS], PERIOD)
-
-
 def test_pilot_delay_survives_a_swallowed_first_edge():
     import core
 

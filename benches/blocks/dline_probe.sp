@@ -53,7 +53,7 @@ foreach vc 0.8 1.0 1.25 3
   let ireg = -i(vvreg)*1e6
   let vp = v(xline.pstarve_{$line})
   let vn = v(xline.nstarve_{$line})
-  let vs = v(xline.x{$line}_control.sum)
+  let vs = v(xline.x{$line}_control.sum_n)
   echo "op $vc pstarve=$&vp nstarve=$&vn sum=$&vs ivreg_ua=$&ireg"
   tran 2p 7n 0 8p
   meas tran x0 when v(t0)=0.75 rise=1 td=3n

@@ -15,3 +15,7 @@ line, about 1 mV on the slow line, dline_sweep, tt).
 In the second pass the coupling keeps its own starving pair at a sixteenth of the main pair, with minimum coupling
 inverters. A quarter made a short clock phase die slightly sooner at vctrl = 0 V, so the rails are now aligned by
 identical entry paths instead.
+
+The second revision keeps a weak coupling on its own starving pair, now of minimum standard devices with a starving
+pair of a tenth (P) and a fourteenth (N) of the rail pair. Twice that coupling lost short phases sooner
+(dline-duty-pulse-loss), and no coupling at all let the rails drift apart.

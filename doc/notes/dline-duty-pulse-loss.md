@@ -1,17 +1,27 @@
-# dline_pair: a 45 % duty clock dies in the line at vctrl = 0 V
+# dline_pair: the line carries every edge only up to about 1.3T at 45 and 55 % duty
 
-At vctrl = 0 V only the minimum current of two bias units starves the line, and a stage then takes about 200 ps on
-the fast line. An 800 MHz reference at 45 % duty (562 ps high) loses 20 to 30 ps of its short phase in every stage,
-because a rail node no longer completes its swing before the next edge arrives (peaks of 1.30 to 1.40 V instead of
-1.5 V), and the pulse is gone after five to seven stages. This holds on both lines at tt and ss (dline_sweep prints
-clock_reaches_t8 = 0), and the slow line, which is slower at every vctrl, is worse.
+The line must carry every edge of a 45 % and a 55 % duty reference for a delay D up to 1.4T, where T is the period
+it runs at. A starved inverter has sloped edges, so a phase that is short against two stage delays ends before the
+node has swung fully, the next edge starts early, and the phase shrinks further at each stage. In the line this
+shows as a duty drift away from 50 % that grows along the line (at tt and D = 1.18T, a 45 % rail node read 47.2 %
+after stage 0 and 39.9 % after stage 8), and as a delay that depends on the input duty.
 
-A stronger cross coupling does not help. With the coupling at a quarter of the main stage the short phase was
-385 ps wide at the fifth rail node and gone one node later, against 412 ps and two nodes later at a sixteenth
-(single-edge probe, fast line, tt), because the latch has to be overturned before a rail moves.
+The `lines` bench ramps vctrl down at a fixed period until an edge is lost and prints the largest D/T that got
+through (`*_edge_limit_45`, `*_edge_limit_55`). We recorded these attempts (tt, fast line, 800 MHz, limits at
+45 / 55 % duty):
 
-The current law cannot fix this alone. The line only tunes if the current at V_lo is well above the minimum
-current, so the delay at 0 V always exceeds the delay at V_lo, and on the slow line that is above 1.7 ns (over
-210 ps a stage). Passing the short phase at 0 V needs a stage whose output edges stay sharp while its delay is long,
-for example a starved inverter followed by an unstarved restoring inverter on each rail, or separate starving pairs
-for the rising and the falling rail so that a virtual rail recovers between edges. This is open.
+| attempt | limit |
+|---|---|
+| first revision line, shared starving pair per stage | lost from vctrl 0.8 V (about 1.2T) |
+| separate starving pair per rail inverter, P starving devices 12 um | 1.27 / 1.06 |
+| as above with 16 um P starving devices | 1.24 / 1.06 |
+| cross coupling twice as strong | 1.33 / lost at the first point |
+| starving devices three times wider (reservoir on the virtual rails) | 1.08, not reached / about 0.9 |
+| starved inverter plus restoring inverter on each rail | unstarved stage 110 ps at tt, range lost, not pursued |
+| input buffer and entry trimmed for duty (dline-input-duty) | 1.25 / 1.25 |
+| P and N currents set apart by their own control branches, final sizes | 1.12 to 1.38 over the corners |
+
+The limit now lies between 1.12T and 1.38T over both lines, both duties and the three corners (`lines`),
+short of the 1.4T goal. It is lowest on the fast line at 800 MHz at ff, where the line locks near V_lo. Beyond it the edge monitor sees missing edges. Carrying 1.4T needs edges that complete their swing in well
+under two stage delays, which a current-starved inverter on 1.5 V does not give at the delay per stage the range
+needs. This is open.

@@ -13,3 +13,7 @@ other. The taps still alternate 158 ps and 133 ps apart at 1.0 V (dline_sweep, f
 fall delays of a rail match within 0.1 %, so an offset of about 12 ps between the rails builds up in the stages and
 the weak coupling does not remove it. With the coupling at a quarter a probe gave 159 ps against 148 ps, at the cost
 of 8 % between rise and fall (dline_probe, tt). This is open.
+
+In the second revision the offset between the rails no longer sets the tap spacing, because every tap interpolates
+between a node of each rail (dline-tap-spacing). The entry inverters are now trimmed for the duty that the rails
+carry after stage 0 (dline-input-duty).

@@ -10,3 +10,8 @@ The rail inverters now use sky130_fd_pr__pfet_01v8_lvt at its minimum length of 
 as far below vreg as the NMOS threshold sits above ground, so the trip point is near the middle of the swing. The
 mismatch dropped to 1 to 5 % at tt between 0.8 and 1.25 V (dline_probe and dline_sweep). The longer PMOS adds gate
 load, which is part of the unstarved floor that remains.
+
+The second revision went back to the standard PMOS at l = 0.15 um for its lower gate load (dline-unstarved-floor).
+Its late turn-on is now balanced by the starving currents, which have their own control branches and are set for
+equal rise and fall at tt. The threshold gap between the standard PMOS and the NMOS moves with temperature, so the
+balance holds at tt only (dline-rise-fall).

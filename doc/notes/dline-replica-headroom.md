@@ -10,3 +10,7 @@ We now sum the two currents into a wide low-threshold diode (sky130_fd_pr__pfet_
 sits near 0.8 V at vctrl = 1.25 V, so the control device stays saturated. A 1:1 copy of that diode feeds the N
 replica (nstarve), and an N mirror from nstarve feeds a separate low-threshold P diode that sets pstarve. The P
 diode may then take whatever gate drive it needs without touching the control device.
+
+In the second revision the control current flows straight into the P replica, a standard PMOS of the same length as
+the starving PMOS, so pstarve sits near 0.4 to 0.5 V and the control device keeps about 0.4 V of headroom. The N
+replica has its own control branch (dline-control-lag).

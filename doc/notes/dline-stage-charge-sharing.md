@@ -23,3 +23,7 @@ turns on. The starved current then only recharges the virtual rail before the ne
 unstarved floor, and it also gives the stage its memory of the last edge, which is the pulse loss described in the
 duty note. A stage whose edge is set by a true current limit needs several times the second-pass current to reach
 the same delay, or a faster restoring path than these sizes give on 1.5 V. This is open.
+
+In the second revision each rail inverter has its own starving pair, with the pair sized for the fully-on floor
+rather than as a charge reservoir (dline-shared-virtual-rail). A reservoir three times larger made short phases die
+sooner, see dline-duty-pulse-loss.

@@ -17,3 +17,10 @@ The floor is still about 100 ps a stage, above the 55 to 80 ps we aimed for. Mos
 0.35 um low-threshold PMOS, which the rail inverters need to keep rise and fall matched on 1.5 V. The 1.6x tuning
 target is therefore not met at any corner (1.23x at ss), and it cannot be bought with a steeper current law
 without breaking the K_DL ratio of 3. This is open.
+
+In the second revision the floor came down by three changes. The rail inverters use the standard PMOS at its
+minimum length (5 um, l = 0.15 um), whose gate carries less than half the charge of the low-threshold device at
+l = 0.35 um for the same drive. The taps load each rail node with two small gates instead of a pass gate into the
+tap and buffer load (dline-tap-spacing). The weak cross coupling uses minimum standard devices. With every starving
+device fully on, the fast line now takes 560 ps at tt, 643 ps at ss and 462 ps at ff (`lines`, `fast_d_floor_ps`),
+and the starved share at V_hi is about 0.5 at every corner.
