@@ -10,3 +10,8 @@ above code 0. It is not confirmed with a pump bench at ss yet.
 
 Not fixed. The fast line at ss only reaches 800 MHz near V_hi (825 MHz at 1.267 V in `lines`), so the fix is both
 more pump headroom at the top of the window and a faster line at ss.
+
+The pump side is now confirmed and mended (cpump-window-top). The first pump at ss held UP and DN within 5 % only up
+to 1.31 V at code 0 and 1.23 V at code 1, and at code 7 its UP current was 19 % short at 1.0 V. The present pump
+keeps them within 0.6 % from 0.44 to 1.28 V at every code at ss. The loop has not been run at ss with it, and the
+line's reach at ss is the line's own item.
