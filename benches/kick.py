@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import os
 import sys
 from pathlib import Path
 
@@ -16,7 +17,9 @@ CLEAR_CYCLE = 4
 KICK_CYCLE = 7
 STOP_CYCLE = 24
 DEEP_GAIN = 0.6
-PARALLEL = 4
+# Runs side by side, for the pilot as well; KICK_JOBS=1 runs them one at a time.
+PARALLEL = int(os.environ.get("KICK_JOBS", "4"))
+RUN_ALL = ngrun.run_all
 
 PROBES = "v(clk0) v(clk8) v(xcore.force_dn) v(late7) v(xcore.vctrl)"
 
@@ -43,7 +46,18 @@ def kicked(table, period, vdd, kick_at):
     }
 
 
+def run_in_batches(decks_and_needs, may_fail=()):
+    """ngrun.run_all with at most PARALLEL runs side by side."""
+    results = []
+    for start in range(0, len(decks_and_needs), PARALLEL):
+        results += RUN_ALL(decks_and_needs[start:start + PARALLEL], may_fail)
+    return results
+
+
 def main():
+    if PARALLEL < 1:
+        raise RunError(f"KICK_JOBS must be at least 1, not {PARALLEL}")
+    ngrun.run_all = run_in_batches
     corner = ngrun.corner_from_environment()
     targets = {name: 1 / line["frequency"] for name, line in LINES.items()}
     found = core.pilot(corner, targets)
@@ -54,6 +68,8 @@ def main():
     lock_voltage, gain = core.lock_point(found[steepest], period)
     deep_code = min(range(8), key=lambda code: abs(core.loop_gain(gain, code) - DEEP_GAIN))
 
+    cpu = sum(point["cpu"] for points in found.values() for point in points.values())
+    time_points = sum(point["points"] for points in found.values() for point in points.values())
     outcomes = {}
     codes = list(range(8))
     for batch in range(0, len(codes), PARALLEL):
@@ -65,10 +81,12 @@ def main():
             deck = ngrun.write_deck(corner.folder / f"code{code}", f"kick at code {code}, {steepest} line",
                                     corner, body, ["cells/dll_core.spice"])
             jobs.append((code, deck))
-        results = ngrun.run_all([(deck, ["points"]) for _, deck in jobs])
+        results = run_in_batches([(deck, ["points"]) for _, deck in jobs])
         for (code, _), result in zip(jobs, results):
             table = measure.read_table(result.log.parent / "wave.txt")
             outcomes[code] = kicked(table, period, corner.vdd, KICK_CYCLE * period)
+            cpu += result.cpu_seconds
+            time_points += result.figures["points"]
 
     deep = outcomes[deep_code]
     late_codes = [code for code in codes if outcomes[code]["late7"]]
@@ -87,6 +105,8 @@ def main():
         ngrun.report(f"code{code}_dn_pulses", outcomes[code]["pulses"])
     ngrun.report("late7_first_a", core.loop_gain(gain, late_codes[0]) if late_codes else -1)
     ngrun.report("late7_monotonic", int(late_codes == list(range(late_codes[0], 8)) if late_codes else 0))
+    ngrun.report("cpu_s", cpu)
+    ngrun.report("points", time_points)
 
 
 if __name__ == "__main__":

@@ -169,7 +169,9 @@ def main():
                                 pilot_body(vdd, select))
         jobs.append((deck, [f"d{index}" for index in range(len(PILOT_VOLTAGES))]))
     curves = {}
+    cpu = time_points = 0
     for (name, _), result in zip(SELECT.items(), ngrun.run_all(jobs)):
+        cpu += result.cpu_seconds
         curve = [(voltage, result.figures[f"d{index}"]) for index, voltage in enumerate(PILOT_VOLTAGES)
                  if result.figures[f"d{index}"] > 0]
         if len(curve) < 3:
@@ -194,6 +196,8 @@ def main():
             body = run_body(vdd, SELECT[point["line"]], point["vctrl"], point["period"], point["duty"])
             jobs.append((ngrun.write_deck(corner.folder / tag, f"regions {tag}", corner, body), ["points"]))
         for point, result in zip(group, ngrun.run_all(jobs)):
+            cpu += result.cpu_seconds
+            time_points += result.figures["points"]
             table = measure.read_table(result.log.parent / "wave.txt")
             point["seen"], point["pulses"], point["carried"], point["delay"] = observe(table, point["period"], vdd)
             # An edge lost early shifts the index pairing by whole periods, which shows as a delay far from the
@@ -235,6 +239,8 @@ def main():
     ngrun.report("longest_d_over_t_carried", longest_carried)
     ngrun.report("shortest_forcing_pulse_ps", shortest_force / PS if math.isfinite(shortest_force) else -1)
     ngrun.report("forcing_shortfall_near_2t_ps", widest_gap / PS)
+    ngrun.report("cpu_s", cpu)
+    ngrun.report("points", time_points)
 
 
 if __name__ == "__main__":

@@ -1,7 +1,9 @@
 .subckt aflc_flop d clk q qn vdd vss
 * SAMPLE STAGE
-XMP1 x1 d vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x: two pfets in series
-XMP2 a clk x1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x: two pfets in series
+* The clock pfet sits at vdd, so x1 is held at vdd while the clock is low and a falling d only has to
+* charge a. With the data pfet at vdd a falling CLK0 needed 65 ps of setup at ss.
+XMP1 x1 clk vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ 3x: keeps x1 at vdd while a charges
+XMP2 a d x1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x: two pfets in series, obs0 load kept
 XMN1 a d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min: light data load
 
 * PRECHARGE STAGE

@@ -28,36 +28,65 @@ cw_q q vss 1f $ wire estimate
 cw_qn qn vss 1f $ wire estimate
 .ends lock_sampler_flop
 
-.subckt lock_sampler_delay in out vdd vss
-XMP1 middle in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x: sets W
-XMN1 middle in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min: sets W
-XMP2 out middle vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x: sets W
-XMN2 out middle vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min: sets W
+.subckt lock_sampler_phase_flop d clk q qn vdd vss
+* SAMPLE STAGE
+* Clock pfet at vdd, as in the aflc samplers, for a short setup on a falling d.
+XMP1 x1 clk vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ 3x: keeps x1 at vdd while a charges
+XMP2 a d x1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x: two pfets in series, obs0 load kept
+XMN1 a d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min: light data load
+
+* PRECHARGE STAGE
+XMP3 b clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min: precharge has half a cycle
+XMN2 b a y vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x: fast fall of b
+XMN3 y clk vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x: fast fall of b
+
+* HOLD STAGE
+XMP4 hold b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min
+XMN4 hold clk z vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min: slow stack limits the dip
+XMN5 z b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min: slow stack limits the dip
+
+* OUTPUT
+XMP5 q hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min: low trip point
+XMN6 q hold vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x: low trip point
+XMP6 qn q vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x: balanced inverter
+XMN7 qn q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min
 
 * WIRES
-cw_middle middle vss 1f $ wire estimate
-cw_out out vss 1f $ wire estimate
-.ends lock_sampler_delay
+cw_a a vss 0.5f $ wire estimate
+cw_b b vss 0.5f $ wire estimate
+cw_hold hold vss 0.5f $ wire estimate
+cw_q q vss 1f $ wire estimate
+cw_qn qn vss 1f $ wire estimate
+.ends lock_sampler_phase_flop
 
 .subckt lock_sampler vdd vss obs0 obs1 obs3 obs8 upper clr in_win q3 late7 late3
 * Q3 SAMPLER
-Xsample3 obs0 obs3 q3 q3n vdd vss lock_sampler_flop
+* The same flop as the aflc phase samplers, so Q3 has their setup.
+Xsample3 obs0 obs3 q3 q3n vdd vss lock_sampler_phase_flop
 
 * LOCK WINDOW
-* Each edge, through a light buffer, is sampled by the other one delayed by a loaded
-* buffer. The samplers still take a rising input well after their clock edge, so the
-* light buffer on the data side is needed to bring W down. Both paths are built alike
-* to keep the window centred.
-Xdelay0 obs0 obs0_late vdd vss lock_sampler_delay
-Xdelay8 obs8 obs8_late vdd vss lock_sampler_delay
-XMP1 obs8_data_b obs8 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x: data buffer sets W
-XMN1 obs8_data_b obs8 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min: data buffer sets W
-XMP2 obs8_data obs8_data_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x: data buffer sets W
-XMN2 obs8_data obs8_data_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min: data buffer sets W
-XMP30 obs0_data_b obs0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x: data buffer sets W
-XMN30 obs0_data_b obs0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min: data buffer sets W
-XMP31 obs0_data obs0_data_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x: data buffer sets W
-XMN31 obs0_data obs0_data_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min: data buffer sets W
+* Each edge is sampled by the other one delayed through a poly resistor into the gate of the clock inverter.
+* The RC delay moves over the corners by about half as much as an inverter delay, and the extra load on the
+* data side takes out most of the rest, so W stays near 40 ps from ss to ff. Both edges see the same
+* circuit, which keeps the window centred and the tap loads equal.
+XMPin0 obs0_b obs0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x: drives the data and clock branches
+XMNin0 obs0_b obs0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min: light tap load
+XMPdata0 obs0_data obs0_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x: balanced inverter
+XMNdata0 obs0_data obs0_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min
+XMPload0 vdd obs0_data vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ data load: slows the data side at ss
+XMNload0 vss obs0_data vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ data load: slows the data side at ss
+XRwin0 obs0_b obs0_slow vss sky130_fd_pr__res_xhigh_po_0p35 l=1.7 $ about 11 kOhm: sets W
+XMPclk0 obs0_late obs0_slow vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ 4x: drives a sampler clock
+XMNclk0 obs0_late obs0_slow vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x: drives a sampler clock
+XMPin8 obs8_b obs8 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x: drives the data and clock branches
+XMNin8 obs8_b obs8 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min: light tap load
+XMPdata8 obs8_data obs8_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x: balanced inverter
+XMNdata8 obs8_data obs8_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min
+XMPload8 vdd obs8_data vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ data load: slows the data side at ss
+XMNload8 vss obs8_data vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ data load: slows the data side at ss
+XRwin8 obs8_b obs8_slow vss sky130_fd_pr__res_xhigh_po_0p35 l=1.7 $ about 11 kOhm: sets W
+XMPclk8 obs8_late obs8_slow vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ 4x: drives a sampler clock
+XMNclk8 obs8_late obs8_slow vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x: drives a sampler clock
 Xearly8 obs8_data obs0_late early8 early8_b vdd vss lock_sampler_flop
 Xearly0 obs0_data obs8_late early0 early0_b vdd vss lock_sampler_flop
 XMP3 in_win_b early8 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min
@@ -112,8 +141,16 @@ XMN25 vss obs8 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654
 
 * WIRES
 cw_obs0 obs0 vss 2f $ wire estimate
-cw_obs8 obs8 vss 4f $ wire estimate, trimmed so obs8 matches the obs0 load of aflc and lock_sampler
+cw_obs8 obs8 vss 1.85f $ wire estimate, trimmed so obs8 matches the obs0 load of aflc, lock_sampler and edge_div
 cw_q3 q3 vss 3f $ wire estimate
+cw_obs0_b obs0_b vss 1f $ wire estimate
+cw_obs0_slow obs0_slow vss 0.5f $ wire estimate
+cw_obs0_late obs0_late vss 1f $ wire estimate
+cw_obs0_data obs0_data vss 1f $ wire estimate
+cw_obs8_b obs8_b vss 1f $ wire estimate
+cw_obs8_slow obs8_slow vss 0.5f $ wire estimate
+cw_obs8_late obs8_late vss 1f $ wire estimate
+cw_obs8_data obs8_data vss 1f $ wire estimate
 cw_early8 early8 vss 1f $ wire estimate
 cw_early0 early0 vss 1f $ wire estimate
 cw_in_win in_win vss 3f $ wire estimate

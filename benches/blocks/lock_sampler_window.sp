@@ -7,11 +7,16 @@ lock_sampler window, late flags and tap loads
 .param tstart=0.5n
 .param tclear=2.2n
 .param upper_at=100n
+.param r_source=1k
+.param r_link=1e9
+.param r_edge=1e9
+.param r_park=1
 
 vhalf half 0 {vdd/2}
 vdd vdd 0 {vdd}
 vdd_aflc vdd_aflc 0 {vdd}
 vdd_sampler vdd_sampler 0 {vdd}
+vdd_edge vdd_edge 0 {vdd}
 ven en 0 {vdd}
 vkick kick 0 0
 vclr clr 0 pwl(0 {vdd} {tclear} {vdd} {tclear+50p} 0 9.5n 0 9.55n {vdd})
@@ -37,12 +42,22 @@ robs6 obs6_src obs6 50
 robs8 obs8_src obs8 50
 
 * DEVICES UNDER TEST
-* upper reaches the sampler through a bench source so that late3 can be set on purpose.
+* upper reaches the sampler through a bench source so that late3 can be set on purpose, or from the aflc
+* for the late3 threshold.
 xaflc vdd_aflc 0 ref obs0 obs2 obs3 obs4 obs6 q3 en kick force_up force_dn upper_aflc under_aflc pd_en aflc
 xsampler vdd_sampler 0 obs0 obs1 obs3 obs8 upper clr in_win q3 late7 late3 lock_sampler
 vupper upper_src 0 pwl(0 0 {upper_at} 0 {upper_at+50p} {vdd} {upper_at+0.6n} {vdd} {upper_at+0.65n} 0)
-rupper upper_src upper 1k
+rupper upper_src upper {r_source}
+rlink upper_aflc upper {r_link}
 cupper upper 0 4f
+
+* EDGE MONITOR ON OBS8
+* edge_div loads obs8 as in dll_core, so that the tap load figures compare what the pfd sees. It is connected
+* for the last run only and held at ground before, because it doubles the time of every run.
+redge obs8 edge_in {r_edge}
+rpark edge_in 0 {r_park}
+xedge vdd_edge 0 edge_in vdd_edge edge_clk edge_div
+cedge_clk edge_clk 0 10f
 
 * PFD AND LOGIC LOADS
 cforce_up force_up 0 4f
@@ -121,7 +136,35 @@ let late7_error_ps = (late7_threshold_ratio - 8/7)*1.25e-9*1e12
 echo "late7_threshold_ratio = $&late7_threshold_ratio"
 echo "late7_threshold_error_ps = $&late7_error_ps"
 
+* late3 threshold in D/T by bisection, upper taken from the aflc
+alterparam r_source = 1e9
+alterparam r_link = 1
+set early = 1.2
+set late = 1.5
+foreach step 1 2 3 4 5 6 7 8 9
+  let trial = ($early + $late)/2
+  set trial = "$&trial"
+  alterparam dratio = $trial
+  reset
+  tran 2p 10n 0 5p
+  let vh = v(half)[0]
+  meas tran late3_at find v(late3) at=9.4n
+  if late3_at > vh
+    set late = $trial
+  else
+    set early = $trial
+  end
+end
+let late3_threshold_ratio = ($early + $late)/2
+let late3_error_ps = (late3_threshold_ratio - 4/3)*1.25e-9*1e12
+echo "late3_threshold_ratio = $&late3_threshold_ratio"
+echo "late3_threshold_error_ps = $&late3_error_ps"
+alterparam r_source = 1k
+alterparam r_link = 1e9
+
 * late3 set by one upper pulse, kept, then cleared, all at D = T
+alterparam r_edge = 1
+alterparam r_park = 1e9
 alterparam dratio = 1.0
 alterparam upper_at = 4n
 reset
