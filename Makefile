@@ -1,9 +1,10 @@
 CONFIG := signoff/snetapclock.toml
 CORNER := tt
 RUNS := build/signoff
+TUNING := build/tuning
 PLOTS := doc/plots
 
-.PHONY: loop lines regions kick block steps logic reset params test unit signoff
+.PHONY: loop lines tuning regions kick block steps logic reset params test unit signoff
 
 loop:
 	signoff sim $(CONFIG) loop --corner $(CORNER)
@@ -11,6 +12,13 @@ loop:
 
 lines:
 	signoff sim $(CONFIG) lines --corner $(CORNER)
+
+# Tuning curves of both lines at the three corners, from the line sweep block bench.
+tuning:
+	for corner in tt ss_125C_1v71 ff_n40C_1v89; do \
+	  signoff sim benches/blocks/blocks.toml dline_sweep --corner $$corner --out $(TUNING)/$$corner || exit 1; \
+	done
+	python3 benches/plot_lines.py $(TUNING) $(PLOTS)/tuning_curves.png
 
 # Design review benches, outside CI: the AFLC decode driven by the line, and the calibration kick.
 regions kick:
