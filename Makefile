@@ -4,11 +4,22 @@ RUNS := build/signoff
 TUNING := build/tuning
 PLOTS := doc/plots
 
-.PHONY: loop lines tuning regions kick block steps logic reset params test unit signoff
+.PHONY: loop transients ringing lines tuning regions kick block steps logic reset params test unit signoff
 
 loop:
 	signoff sim $(CONFIG) loop --corner $(CORNER)
-	python3 benches/plot_loop.py $(RUNS)/snetapclock.sim.loop/spec/loop/$(CORNER) $(PLOTS)/lock_transient.png
+	python3 benches/plot_loop.py $(RUNS)/snetapclock.sim.loop/spec/loop/$(CORNER) build/lock_transient_$(CORNER).png
+
+# The lock transient at the three corners for the datasheet, and one run at the highest code calibration can keep.
+CORNERS := tt ss_125C_1v71 ff_n40C_1v89
+transients:
+	for corner in $(CORNERS); do \
+	  signoff sim $(CONFIG) loop --corner $$corner --out $(RUNS)/transients/$$corner || exit 1; \
+	done
+	python3 benches/plot_loop.py $(foreach c,$(CORNERS),$(RUNS)/transients/$(c)/spec/loop/$(c)) $(PLOTS)/lock_transient.png
+
+ringing:
+	signoff sim benches/review.toml ringing --corner $(CORNER)
 
 lines:
 	signoff sim $(CONFIG) lines --corner $(CORNER)

@@ -10,23 +10,43 @@ LINES = {
     "fast": {"frequency": 800e6, "sel_fast": 1},
     "slow": {"frequency": 600e6, "sel_fast": 0},
 }
-PILOT_SECONDS = 20e-9
+PILOT_SECONDS = 15e-9
+# Gates of the PFD, AFLC, lock sampler and edge divider on an observer output, with its wire.
+PILOT_OBSERVER_LOAD = "10f"
 PILOT_VOLTAGES = (0.95, 1.15)
 
-# The regulator answers a load step in microseconds, so a run that starts with the line idle would spend its time
-# recovering. A bench load on vreg, equal to the line's switching current and released at the first reference
-# edge, starts the regulator settled instead. The current comes from the vreg slope of a run with a guessed load.
-REGULATOR_CAPACITANCE = 210e-12
+# A line that starts switching dips vreg by tens of mV for about 200 ns, longer than a pilot and a good part of a
+# loop run. A bench load on vreg, equal to the line's switching current and released at the first reference edge,
+# starts the regulator settled instead. The current comes from the vreg slope of a run with a guessed load, over the
+# regulator's decoupling.
+REGULATOR_CAPACITANCE = 400e-12
 FIRST_GUESS_LOAD = 0.7e-3
 
-# Pump design values: I_cp = (code + 1) * PUMP_UNIT into LOOP_CAPACITANCE.
-PUMP_UNIT = 40e-6
-LOOP_CAPACITANCE = 1e-12
+# Pump as built: I_cp = (code + 1) * PUMP_UNIT into LOOP_CAPACITANCE, the 0.25 pF MIM capacitor with the gates
+# and junctions on vctrl, taken from a charge step on the vctrl node of dll_core at tt.
+PUMP_UNIT = 10e-6
+LOOP_CAPACITANCE = 0.44e-12
 
 
 def loop_gain(line_gain, code):
     """a = K_DL * I_cp / C_loop, the share of a phase error that one cycle removes."""
     return line_gain * (code + 1) * PUMP_UNIT / LOOP_CAPACITANCE
+
+
+def transient(stop, period, probes):
+    """Control block of a run: the transient, its probes written to wave.txt, and the point count."""
+    return f"""
+.control
+set numdgt=12
+option method=trap
+tran 1p {stop:.6g} 0 {period / 50:.6g}
+set wr_singlescale
+set wr_vecnames
+wrdata wave.txt {probes}
+let points = length(time)
+echo "points = $&points"
+.endc
+"""
 
 
 def core_body(line, vdd, vctrl, stop, probes, preload, aflc_on=True, code=0, kick_at=None, clear_until=None,
@@ -84,17 +104,7 @@ ipreload xcore.vreg 0 pwl(0 {preload:.6g} 20p 0)
 
 .ic v(xcore.vctrl)={vctrl:.5f}
 
-.control
-set numdgt=12
-option method=trap
-tran 1p {stop:.6g} 0 {period / 50:.6g}
-set wr_singlescale
-set wr_vecnames
-wrdata wave.txt {probes}
-let points = length(time)
-echo "points = $&points"
-.endc
-"""
+{transient(stop, period, probes)}"""
 
 
 def line_delay(table, vdd, period):
@@ -113,17 +123,50 @@ def line_delay(table, vdd, period):
     return period + statistics.median(errors)
 
 
-def switching_load(table, preload):
+def switching_load(table, preload, probe="v(xcore.vreg)"):
     """Line switching current from the vreg slope over the second half of a run started with preload."""
     time = measure.column(table, "time")
-    vreg = measure.column(table, "v(xcore.vreg)")
+    vreg = measure.column(table, probe)
     half = len(time) // 2
     slope = (vreg[-1] - vreg[half]) / (time[-1] - time[half])
     return preload - REGULATOR_CAPACITANCE * slope
 
 
+def pilot_body(line, vdd, vctrl, stop, preload):
+    """The line with its supply, input buffer and phase buffers, vctrl from the bench, taps loaded as in dll_core.
+
+    The pilot only presets the loop run, so it leaves out the loop blocks, which would double its cost. Their
+    inputs on the observer buffers are a lumped capacitance.
+    """
+    period = 1 / line["frequency"]
+    loads = "\n".join(f"cwire{n} t{n} 0 4f\ncload{n} clk{n} 0 20f\ncobs{n} obs{n} 0 {PILOT_OBSERVER_LOAD}"
+                      for n in range(9))
+    return f"""
+vvdd vdd 0 {vdd}
+von on_src 0 {vdd}
+ron on_src on 1k
+vsel sel_src 0 {vdd if line["sel_fast"] else 0}
+rsel sel_src sel_fast 1k
+vvctrl vctrl 0 {vctrl:.5f}
+vref ref_src 0 pulse(0 {vdd} 0 40p 40p {period / 2 - 40e-12:.6g} {period:.6g})
+rref ref_src ref_in 50
+
+xbias vdd 0 on vref nbias pbias bias
+xldo vdd 0 on vref nbias vreg ldo
+xinbuf vdd 0 ref_in ref refb inbuf
+xline vreg 0 ref refb sel_fast vctrl nbias t0 t1 t2 t3 t4 t5 t6 t7 t8 dline_pair
+xbuf vdd 0 t0 t1 t2 t3 t4 t5 t6 t7 t8 clk0 clk1 clk2 clk3 clk4 clk5 clk6 clk7 clk8
++ obs0 obs1 obs2 obs3 obs4 obs5 obs6 obs7 obs8 phase_buf
+{loads}
+
+* REGULATOR PRESET
+ipreload vreg 0 pwl(0 {preload:.6g} 20p 0)
+
+{transient(stop, period, "v(clk0) v(clk8) v(vreg)")}"""
+
+
 def pilot(corner, targets):
-    """Open-loop runs of each line (the PFD and forcing off, vctrl held by the idle pump).
+    """Open-loop runs of each line at fixed vctrl.
 
     Two runs at PILOT_VOLTAGES, then one at the secant estimate for each line's delay target. Returns, for each
     line, the measured points {vctrl: {"delay", "load", "cpu", "points"}}.
@@ -137,16 +180,14 @@ def pilot(corner, targets):
         for name, line in LINES.items():
             loads[name] = load_at(found[name], voltages[name]) if found[name] else FIRST_GUESS_LOAD
             folder = corner.folder / f"pilot_{name}_{voltages[name]:.4f}"
-            body = core_body(line, corner.vdd, voltages[name], PILOT_SECONDS, "v(clk0) v(clk8) v(xcore.vreg)",
-                             loads[name], aflc_on=False)
-            deck = ngrun.write_deck(folder, f"open loop pilot, {name} line", corner, body,
-                                    ["cells/dll_core.spice"])
+            body = pilot_body(line, corner.vdd, voltages[name], PILOT_SECONDS, loads[name])
+            deck = ngrun.write_deck(folder, f"open loop pilot, {name} line", corner, body)
             jobs.append((deck, ["points"]))
         for name, result in zip(LINES, ngrun.run_all(jobs)):
             table = measure.read_table(result.log.parent / "wave.txt")
             period = 1 / LINES[name]["frequency"]
             found[name][voltages[name]] = {"delay": line_delay(table, corner.vdd, period),
-                                           "load": switching_load(table, loads[name]),
+                                           "load": switching_load(table, loads[name], "v(vreg)"),
                                            "cpu": result.cpu_seconds, "points": result.figures["points"]}
     return found
 

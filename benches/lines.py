@@ -367,6 +367,13 @@ def main():
     ngrun.report("slow_fmin_mhz", 1e6 / slow["d_vlo_ps"])
     ngrun.report("fast_fmax_mhz", 1e6 / fast["d_vhi_ps"])
     ngrun.report("overlap_pct", 100 * (fast["d_vlo_ps"] / slow["d_vhi_ps"] - 1))
+
+    # WORST LINE
+    for key, pick in (("starved_share", min), ("kdl_ratio", max), ("rise_fall_pct", max), ("lag_ns", max),
+                      ("vreg_current_ua", max)):
+        ngrun.report(key, measure.worst_of_lines(figures, key, pick))
+    ngrun.report("edge_limit", min(measure.worst_of_lines(figures, f"edge_limit_{round(duty * 100)}", min)
+                                   for duty in DUTIES))
     ngrun.report("points", points)
     ngrun.report("cpu_s", cpu)
 

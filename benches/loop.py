@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import argparse
 import statistics
 import sys
 from pathlib import Path
@@ -20,15 +21,17 @@ START_ERROR = -0.2
 CYCLES = 100
 HOLD_CYCLES = 40
 
-# The kick calibration keeps the first code whose a passes about 0.125; the bench holds that code.
+# The kick calibration keeps the first code whose a passes about 0.125; the bench holds that code. A run at the
+# highest a calibration can leave (about 0.36) shows whether the line's lag makes the loop ring.
 CALIBRATED_GAIN = 0.125
+RINGING_BAND = 5 * PS
 
 PROBES = "v(clk0) v(clk8) v(in_win) v(cmp_hi) v(cmp_lo) v(xcore.vctrl) v(xcore.vreg) i(vvdd)"
 
 
-def calibrated_code(gain):
+def calibrated_code(gain, target):
     for code in range(8):
-        if core.loop_gain(gain, code) >= CALIBRATED_GAIN:
+        if core.loop_gain(gain, code) >= target:
             return code
     return 7
 
@@ -39,6 +42,21 @@ def level_at(time, value, moment):
             share = (moment - time[index - 1]) / (time[index] - time[index - 1])
             return value[index - 1] + share * (value[index] - value[index - 1])
     raise MeasureError(f"{moment:g} s is after the run")
+
+
+def overshoot(errors, final):
+    """Largest excursion past the settled error, as a share of the start's distance from it."""
+    start = errors[0][1] - final
+    if start == 0:
+        raise MeasureError("the run started at its settled error")
+    beyond = [-(error - final) / start for _, error in errors]
+    return max(0.0, max(beyond))
+
+
+def crossings_about(errors, final, band):
+    """Times the error swings from one side of final +-band to the other."""
+    sides = [1 if error > final + band else -1 for _, error in errors if abs(error - final) > band]
+    return sum(1 for before, after in zip(sides, sides[1:]) if before != after)
 
 
 def judge(table, line, vdd):
@@ -63,6 +81,7 @@ def judge(table, line, vdd):
     supply = [-current for current in measure.column(table, "i(vvdd)")]
     power = measure.mean_power(time, [vdd] * len(time), supply, hold_from, time[-1])
     settled = measure.first_settled(errors, WINDOW)
+    final = statistics.mean(held)
     locked = (measure.lock_held(errors, WINDOW, hold_from) and in_window_low == 0 and trips == 0
               and len(held) >= HOLD_CYCLES - 2)
     return {
@@ -71,6 +90,8 @@ def judge(table, line, vdd):
         "mean_error": statistics.mean(held),
         "start_error": errors[0][1],
         "settle_cycles": -1 if settled is None else settled / period,
+        "overshoot": overshoot(errors, final),
+        "ringing": crossings_about(errors, final, RINGING_BAND),
         "in_window_low": in_window_low,
         "trips": trips,
         "power": power,
@@ -81,6 +102,9 @@ def judge(table, line, vdd):
 
 
 def main():
+    parser = argparse.ArgumentParser(description="closed transistor loop from a preset phase error")
+    parser.add_argument("--gain", type=float, default=CALIBRATED_GAIN, help="least loop gain a of the code held")
+    arguments = parser.parse_args()
     corner = ngrun.corner_from_environment()
     targets = {name: (1 + START_ERROR) / line["frequency"] for name, line in LINES.items()}
     found = core.pilot(corner, targets)
@@ -91,7 +115,7 @@ def main():
         period = 1 / line["frequency"]
         lock_voltage, gain = core.lock_point(found[name], period)
         start = core.clamp(core.secant(found[name], targets[name])[0])
-        code = calibrated_code(gain)
+        code = calibrated_code(gain, arguments.gain)
         stop = CYCLES * period
         preload = core.load_at(found[name], lock_voltage)
         settings[name] = {"gain": gain, "start": start, "code": code, "preload": preload}
@@ -114,6 +138,8 @@ def main():
         ngrun.report(f"{name}_mean_phase_error_ps", verdict["mean_error"] / PS)
         ngrun.report(f"{name}_start_error_ps", verdict["start_error"] / PS)
         ngrun.report(f"{name}_settle_cycles", verdict["settle_cycles"])
+        ngrun.report(f"{name}_overshoot_pct", 100 * verdict["overshoot"])
+        ngrun.report(f"{name}_ringing_swings", verdict["ringing"])
         ngrun.report(f"{name}_in_win_misses", verdict["in_window_low"])
         ngrun.report(f"{name}_cmp_trips", verdict["trips"])
         ngrun.report(f"{name}_code", setting["code"])
@@ -126,6 +152,7 @@ def main():
     ngrun.report("locked", int(all(verdict["locked"] for verdict in verdicts.values())))
     ngrun.report("phase_error_ps", max(verdict["error"] for verdict in verdicts.values()) / PS)
     ngrun.report("power_mw", verdicts["fast"]["power"] * 1e3)
+    ngrun.report("overshoot_pct", 100 * max(verdict["overshoot"] for verdict in verdicts.values()))
     ngrun.report("cmp_trips", sum(verdict["trips"] for verdict in verdicts.values()))
     ngrun.report("cpu_s", cpu)
     ngrun.report("points", points, digits=8)

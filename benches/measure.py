@@ -97,6 +97,14 @@ def worst_abs(values):
     return max(abs(value) for value in values)
 
 
+def worst_of_lines(figures, key, pick):
+    """The worse of both lines' figure under key; pick is min or max."""
+    values = [line[key] for line in figures.values() if key in line]
+    if len(values) != len(figures) or not values:
+        raise MeasureError(f"{key} is missing on a line")
+    return pick(values)
+
+
 def lock_held(errors, window, hold_from):
     """True when every error after hold_from lies within +-window, and there is at least one."""
     held = [error for moment, error in errors if moment >= hold_from]

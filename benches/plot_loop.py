@@ -15,15 +15,9 @@ import measure  # noqa: E402
 LINES = {"fast": 800e6, "slow": 600e6}
 
 
-def main():
-    parser = argparse.ArgumentParser(description="lock transient of a loop run")
-    parser.add_argument("run", type=Path, help="the loop bench's run folder at one corner")
-    parser.add_argument("png", type=Path)
-    arguments = parser.parse_args()
-
-    figure, (errors_axis, control_axis) = plt.subplots(2, 1, figsize=(7, 5.5), sharex=True)
+def draw(run, errors_axis, control_axis):
     for name, frequency in LINES.items():
-        table = measure.read_table(arguments.run / name / "wave.txt")
+        table = measure.read_table(run / name / "wave.txt")
         time = table["time"]
         period = 1 / frequency
         vdd = max(table["v(clk0)"])
@@ -35,14 +29,27 @@ def main():
                          ".-", markersize=3, label=label)
         control_axis.plot([moment * 1e9 for moment in time], table["v(xcore.vctrl)"], label=label)
     errors_axis.axhspan(-40, 40, color="0.9", label="lock window")
-    errors_axis.set_ylabel("CLK8 - CLK0 - T (ps)")
-    errors_axis.legend(fontsize=8)
-    control_axis.set_ylabel("vctrl (V)")
+    errors_axis.set_title(run.name, fontsize=9)
     control_axis.set_xlabel("time (ns)")
-    figure.suptitle(f"Closed transistor loop from a T/5 phase error ({arguments.run.name}, schematic)")
+
+
+def main():
+    parser = argparse.ArgumentParser(description="lock transient of loop runs, one column a corner")
+    parser.add_argument("runs", type=Path, nargs="+", help="the loop bench's run folder at each corner")
+    parser.add_argument("png", type=Path)
+    arguments = parser.parse_args()
+
+    columns = len(arguments.runs)
+    figure, axes = plt.subplots(2, columns, figsize=(4.2 * columns, 5.5), sharex="col", squeeze=False)
+    for column, run in enumerate(arguments.runs):
+        draw(run, axes[0][column], axes[1][column])
+    axes[0][0].set_ylabel("CLK8 - CLK0 - T (ps)")
+    axes[1][0].set_ylabel("vctrl (V)")
+    axes[0][0].legend(fontsize=7)
+    figure.suptitle("Closed transistor loop from a T/5 phase error (loop bench, schematic)")
     figure.tight_layout()
     arguments.png.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(arguments.png, dpi=90)
+    figure.savefig(arguments.png, dpi=80)
 
 
 if __name__ == "__main__":

@@ -13,6 +13,7 @@ XRptat source vss vss sky130_fd_pr__res_xhigh_po_0p35 l=4 $ sets 2.5 uA at tt
 cw_pcore pcore vss 3f $ wire estimate
 cw_ncore ncore vss 3f $ wire estimate
 cw_source source vss 2f $ wire estimate
+XDsource vss source sky130_fd_pr__diode_pw2nd_05v5 area=0.25 perim=2 $ keeps DC off the xhigh_po solution at hundreds of volts
 
 * START-UP
 * The pull-up is a long weak device, so the sense device holds start low with the core running and the

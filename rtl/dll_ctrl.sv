@@ -97,6 +97,8 @@ module dll_ctrl (
   logic [7:0]  win_count, win_count_next;
   logic        line_fast, line_fast_next;
   logic        switched, switched_next;   // a switch since the last lock
+  logic        calibrated, calibrated_next;  // relock on the code after a kick stopped the line
+  logic        after_kick, after_kick_next;  // a kick since the last lock or vctrl reset
   logic        hi_seen, hi_seen_next;
   logic        lo_seen, lo_seen_next;
   logic [1:0]  compare_history;           // comparing, one and two ticks back
@@ -145,20 +147,22 @@ module dll_ctrl (
   endfunction
 
   logic running, comparing, monitoring, window_now;
-  logic hi_trip, lo_trip, edge_trip, edge_toggle;
+  logic hi_trip, lo_trip, edge_trip, edge_toggle, edge_stopped, kick_window;
   logic [4:0] edge_total;
   logic [10:0] regulator_ticks;
   logic settle_last;
 
   always_comb begin
-    running    = loop_on(state);
-    comparing  = pfd_phase(state);
-    monitoring = running;
-    window_now = !upper_now && !under_now;
+    running     = loop_on(state);
+    comparing   = pfd_phase(state);
+    monitoring  = running;
+    kick_window = after_kick && (state == KICK || state == SETTLE || state == CONFIRM);
+    window_now  = !upper_now && !under_now;
 
     // EDGE MONITOR
     edge_toggle     = edge_now ^ edge_last;
     edge_quiet_next = edge_toggle ? 3'd0 : (edge_quiet == 3'd7 ? 3'd7 : edge_quiet + 3'd1);
+    edge_stopped    = edge_quiet_next >= 3'd4;
 
     // COMPARATOR QUALIFICATION
     // A weak loop needs up to 20 ticks to pull back a vctrl that a warm start left beyond a threshold,
@@ -197,6 +201,8 @@ module dll_ctrl (
     win_count_next     = 8'd0;
     line_fast_next     = line_fast;
     switched_next      = switched;
+    calibrated_next    = calibrated;
+    after_kick_next    = after_kick;
     edge_pending_next  = edge_pending;
     lost_flag_next     = lost_flag;
     cal_fail_flag_next = cal_fail_flag;
@@ -214,6 +220,7 @@ module dll_ctrl (
           state_next         = BIAS;
           line_fast_next     = force_enable ? force_fast : 1'b1;
           switched_next      = 1'b0;
+          calibrated_next    = 1'b0;
           edge_pending_next  = 1'b0;
           cal_fail_flag_next = 1'b0;
           range_flag_next    = 1'b0;
@@ -252,20 +259,26 @@ module dll_ctrl (
         if (win_now) begin
           state_next    = CONFIRM;
           cal_code_next = 3'd0;
-          if (cal_enable) begin
+          if (cal_enable && !calibrated) begin
             state_next         = KICK;
             cal_fail_flag_next = 1'b0;
           end
         end
 
       KICK: begin
-        state_next = SETTLE;
-        timer_next = 11'd0;
+        state_next      = SETTLE;
+        timer_next      = 11'd0;
+        after_kick_next = 1'b1;
       end
 
       // A kick is late on either flag. late3 is only judged at code 0, where it means the loop is too strong.
+      // A kick that stops the line has taken D beyond the line's edge-loss limit, which is above 8T/7, so it
+      // is late as well.
       SETTLE:
-        if (settle_last) begin
+        if (edge_stopped || edge_trip) begin
+          write_code         = 1'b1;
+          cal_fail_flag_next = cal_code == 3'd0 && late3_now;
+        end else if (settle_last) begin
           if (late7_now || late3_now || cal_code == 3'd7) begin
             state_next         = CONFIRM;
             write_code         = 1'b1;
@@ -277,12 +290,13 @@ module dll_ctrl (
         end
 
       CONFIRM:
-        if (win_now) begin
+        if (win_now && !(kick_window && (edge_stopped || edge_trip))) begin
           win_count_next = win_count + 8'd1;
           if (win_count + 8'd1 >= lock_count) begin
             state_next        = LOCK;
             win_count_next    = 8'd0;
             switched_next     = 1'b0;
+            calibrated_next   = 1'b0;
             edge_pending_next = 1'b0;
           end
         end
@@ -301,10 +315,20 @@ module dll_ctrl (
       default: timer_next = 11'd0;
     endcase
 
+    // KICK THAT STOPPED THE LINE
+    // vctrl stays where the kick left it, because a dead line neither forces nor compares. It is reset, and
+    // the loop relocks on the calibrated code. The stop says nothing of the line's range.
+    if (kick_window && (edge_stopped || edge_trip) && state != KICK) begin
+      state_next        = VCTRL_RESET;
+      calibrated_next   = 1'b1;
+      missing_flag_next = 1'b1;
+      if (edge_events != 4'hf) edge_events_next = edge_events + 4'd1;
+    end
+
     // LINE SELECTION
     // A second missing-edge event before lock counts as cmp_hi: the line is too slow, or it
     // passes only part of the edges and would otherwise relock on them for ever.
-    if (running && (hi_trip || (edge_trip && edge_pending))) begin
+    if (running && (hi_trip || (edge_trip && edge_pending && !kick_window))) begin
       if (line_fast || switched) begin
         state_next      = HALT;
         range_flag_next = 1'b1;
@@ -322,19 +346,24 @@ module dll_ctrl (
         line_fast_next = 1'b0;
         switched_next  = 1'b1;
       end
-    end else if (running && edge_trip) begin
+    end else if (running && edge_trip && !kick_window) begin
       state_next        = VCTRL_RESET;
       edge_pending_next = 1'b1;
       missing_flag_next = 1'b1;
       if (edge_events != 4'hf) edge_events_next = edge_events + 4'd1;
     end
 
+    if (state_next == LOCK || (state_next != state && pump_held(state_next))) after_kick_next = 1'b0;
+
     if (state_next != state && pump_held(state_next)) begin
       timer_next        = 11'd0;
       win_count_next    = 8'd0;
       edge_ticks_next   = 4'd0;
       edge_toggles_next = 4'd0;
-      if (state_next == SWITCH) edge_pending_next = 1'b0;
+      if (state_next == SWITCH) begin
+        edge_pending_next = 1'b0;
+        calibrated_next   = 1'b0;
+      end
       if (state == LOCK) lost_flag_next = 1'b1;
     end
 
@@ -353,6 +382,8 @@ module dll_ctrl (
       win_count       <= 8'd0;
       line_fast       <= 1'b1;
       switched        <= 1'b0;
+      calibrated      <= 1'b0;
+      after_kick      <= 1'b0;
       hi_seen         <= 1'b0;
       lo_seen         <= 1'b0;
       compare_history <= 2'b00;
@@ -374,6 +405,8 @@ module dll_ctrl (
       win_count       <= win_count_next;
       line_fast       <= line_fast_next;
       switched        <= switched_next;
+      calibrated      <= calibrated_next;
+      after_kick      <= after_kick_next;
       hi_seen         <= hi_seen_next;
       lo_seen         <= lo_seen_next;
       compare_history <= {compare_history[0], comparing};

@@ -48,19 +48,37 @@ struct Curve {
 
 struct Line {
   Curve tune;
-  double lag = 0, loss45 = 0, loss55 = 0, vreg_gain = 0;
+  double lag = 0, lag_short = 0, loss45 = 0, loss55 = 0, vreg_gain = 0;
 };
 
 enum { SLOW = 0, FAST = 1 };
 const char* const LINE_NAMES[2] = {"slow", "fast"};
 
+// Charge of one PFD cycle against the error at its inputs, with the DC current of the side that is on
+// beyond the measured errors.
+struct ChargeLaw {
+  std::vector<double> errors, charges;
+  double up = 0, down = 0;
+
+  double at(double error) const {
+    if (error <= errors.front()) return charges.front() - (errors.front() - error) * down;
+    if (error >= errors.back()) return charges.back() + (error - errors.back()) * up;
+    size_t i = 1;
+    while (errors[i] < error) ++i;
+    double share = (error - errors[i - 1]) / (errors[i] - errors[i - 1]);
+    return charges[i - 1] + share * (charges[i] - charges[i - 1]);
+  }
+};
+
 struct Params {
   Line line[2];
-  std::array<double, 8> up{}, dn{};
-  double pump_top = 0, pump_bottom = 0, c_loop = 0, phase_offset = 0;
+  std::array<double, 8> up{}, dn{}, pfd_current{}, kick_loss{};
+  std::array<ChargeLaw, 8> law;
+  double pump_top = 0, pump_bottom = 0, c_loop = 0, phase_offset = 0, observer_skew = 0, kick_short = 0;
   double v_lo = 0, v_hi = 0, v_hyst = 0, vmid = 0, reset_tau = 0, window = 0;
   double late7_ratio = 0, late3_ratio = 0, kick_watchdog = 0;
   double reg_switch_dip = 0, reg_resume_dip = 0, reg_tau = 0;
+  double law_shift = 0;  // moves the PFD's zero charge by this much of CLK8 - CLK0 - T
 };
 
 double parse_number(const std::string& text) {
@@ -118,14 +136,33 @@ Params read_params(const std::string& path) {
         throw std::runtime_error(path + ": tune_" + prefix + " vctrl not increasing");
     }
     line.lag = get("lag_" + prefix);
+    line.lag_short = get("lag_" + prefix + "_short");
     line.loss45 = get("edge_loss_" + prefix + "_45");
     line.loss55 = get("edge_loss_" + prefix + "_55");
     line.vreg_gain = get("vreg_gain_" + prefix);
   }
-  for (int c = 0; c < 8; ++c) {
-    p.up[c] = get("pump_up_" + std::to_string(c));
-    p.dn[c] = get("pump_dn_" + std::to_string(c));
+  double law_count = get("pfd_n");
+  if (law_count < 2 || law_count != std::floor(law_count)) throw std::runtime_error(path + ": bad pfd_n");
+  std::vector<double> errors;
+  for (int i = 0; i < static_cast<int>(law_count); ++i) {
+    errors.push_back(get("pfd_e" + std::to_string(i)));
+    if (i > 0 && errors[i] <= errors[i - 1]) throw std::runtime_error(path + ": pfd_e not increasing");
   }
+  for (int c = 0; c < 8; ++c) {
+    std::string level = std::to_string(c);
+    p.up[c] = get("pump_up_" + level);
+    p.dn[c] = get("pump_dn_" + level);
+    p.pfd_current[c] = get("pfd_current_" + level);
+    p.kick_loss[c] = get("kick_loss_" + level);
+    ChargeLaw& law = p.law[c];
+    law.errors = errors;
+    for (int i = 0; i < static_cast<int>(law_count); ++i)
+      law.charges.push_back(get("pfd_q_" + level + "_" + std::to_string(i)));
+    law.up = p.up[c];
+    law.down = p.dn[c];
+  }
+  p.observer_skew = get("observer_skew");
+  p.kick_short = get("kick_short");
   p.pump_top = get("pump_top");
   p.pump_bottom = get("pump_bottom");
   p.c_loop = get("c_loop");
@@ -142,8 +179,11 @@ Params read_params(const std::string& path) {
   p.reg_switch_dip = get("reg_switch_dip");
   p.reg_resume_dip = get("reg_resume_dip");
   p.reg_tau = get("reg_tau");
-  if (p.c_loop <= 0 || p.window <= 0 || p.reg_tau <= 0 || p.reset_tau <= 0 || p.line[0].lag <= 0 || p.line[1].lag <= 0)
+  if (p.c_loop <= 0 || p.window <= 0 || p.reg_tau <= 0 || p.reset_tau <= 0)
     throw std::runtime_error(path + ": a time constant, c_loop or window is not positive");
+  for (const Line& line : p.line)
+    if (line.lag_short <= 0 || line.lag <= line.lag_short)
+      throw std::runtime_error(path + ": the line lags are not two positive time constants");
   return p;
 }
 
@@ -210,13 +250,16 @@ double lock_vctrl(const Params& p, int line, double period, double offset) {
 
 double loop_gain(const Params& p, int line, double period, double offset, int level) {
   double v = lock_vctrl(p, line, period, offset);
-  return p.line[line].tune.gain(v) * 0.5 * (p.up[level] + p.dn[level]) / p.c_loop;
+  return p.line[line].tune.gain(v) * p.pfd_current[level] / p.c_loop;
 }
 
 Params prepare(const Setup& s) {
   Params p = *s.base;
   double period = 1.0 / s.freq;
-  if (!std::isnan(s.phase_offset)) p.phase_offset = s.phase_offset;
+  if (!std::isnan(s.phase_offset)) {
+    p.law_shift = s.phase_offset - p.phase_offset;
+    p.phase_offset = s.phase_offset;
+  }
   if (s.hyperbolic_fast) p.line[FAST].tune = hyperbolic_curve();
   for (int l = 0; l < 2; ++l) {
     for (double& delay : p.line[l].tune.delays) delay *= s.curve_scale[l];
@@ -228,9 +271,13 @@ Params prepare(const Setup& s) {
     double per_amp = p.line[s.gain_line].tune.gain(v) / p.c_loop;
     for (int c = 0; c < 8; ++c) {
       double wanted = s.a_codes.empty() ? s.a0 * (c + 1) : s.a_codes[c];
-      double ratio = wanted / (per_amp * 0.5 * (p.up[c] + p.dn[c]));
+      double ratio = wanted / (per_amp * p.pfd_current[c]);
       p.up[c] *= ratio;
       p.dn[c] *= ratio;
+      p.pfd_current[c] *= ratio;
+      for (double& charge : p.law[c].charges) charge *= ratio;
+      p.law[c].up *= ratio;
+      p.law[c].down *= ratio;
     }
   }
   return p;
@@ -255,9 +302,13 @@ int read_register(Vdll_ctrl& dut, int address) {
   return dut.reg_rdata;
 }
 
-Result run(const Setup& s, VerilatedContext& context) {
+Result run(const Setup& s, VerilatedContext& context, bool trace) {
   Params p = prepare(s);
   Result r;
+  if (s.warm && std::isnan(s.v_start)) {
+    r.failure = "no start: the tuning curve never reaches the start delay";
+    return r;
+  }
   auto dut = std::make_unique<Vdll_ctrl>(&context);
   double period = 1.0 / s.freq;
   const double duty = s.duty;
@@ -270,14 +321,24 @@ Result run(const Setup& s, VerilatedContext& context) {
   // MODEL STATE
   double vctrl = p.vmid;
   int line = FAST;
-  double delay = p.line[line].tune.at(vctrl);
+  double delay = p.line[line].tune.at(vctrl), delay_first = delay;
   bool q2 = false, q3 = false, q4 = false, q6 = false;
   if (s.held == Held::WINDOW) q2 = q3 = true;
   if (s.held == Held::UNDER) q2 = q3 = q4 = q6 = true;
   bool in_win = false, late7 = false, late3 = false, cmp_hi = false, cmp_lo = false, edge_clk = false;
-  int carried = 0, holdoff = 0, last_unlocked = 0, state = 0, start_tick = 0;
+  int carried = 0, last_unlocked = 0, state = 0, start_tick = 0;
   double dip = 0, dip_start = 0, time = 0;
   bool was_live = false, kick_armed = false, kick_before = false, started = false;
+
+  // D follows D_ss through two lags in series, the short one first; D_ss is held over a cycle.
+  auto follow = [&](double target, const Line& now) {
+    double first = now.lag_short, second = now.lag - now.lag_short;
+    if (std::fabs(first - second) < 1e-3 * second) first *= 1.002;
+    double fade_first = std::exp(-period / first), fade_second = std::exp(-period / second);
+    double start = delay_first - target;
+    delay_first = target + start * fade_first;
+    delay = target + (delay - target) * fade_second + start * first / (first - second) * (fade_first - fade_second);
+  };
   long cycle = 0;
 
   // RESET
@@ -324,7 +385,7 @@ Result run(const Setup& s, VerilatedContext& context) {
       dut->reg_wdata = tick == 3 ? 0 : control;
       if (tick == 4 && s.warm) {
         vctrl = s.v_start;
-        delay = p.line[line].tune.at(vctrl);
+        delay = delay_first = p.line[line].tune.at(vctrl);
       }
     }
     dut->clk_div = 1;
@@ -340,8 +401,7 @@ Result run(const Setup& s, VerilatedContext& context) {
     }
     if (out.locked && r.lock_ticks < 0 && started) r.lock_ticks = tick - start_tick;
     if (!out.locked) last_unlocked = tick;
-    if (out.kick && !kick_before) kick_armed = true;
-    if (!out.kick) kick_armed = false;
+    kick_armed = out.kick && !kick_before;
     kick_before = out.kick;
 
     // REFERENCE CYCLES
@@ -351,7 +411,6 @@ Result run(const Setup& s, VerilatedContext& context) {
       if (wanted != line) {
         if (started) ++r.switches;
         line = wanted;
-        delay = p.line[line].tune.at(vctrl);
         if (powered) {
           dip = -p.reg_switch_dip;
           dip_start = time;
@@ -359,8 +418,7 @@ Result run(const Setup& s, VerilatedContext& context) {
       }
       const Line& now = p.line[line];
       double vreg_step = dip * std::exp(-(time - dip_start) / p.reg_tau);
-      double target = now.tune.at(vctrl) + now.vreg_gain * vreg_step;
-      delay += (target - delay) * (1.0 - std::exp(-period / now.lag));
+      follow(now.tune.at(vctrl) + now.vreg_gain * vreg_step, now);
 
       bool live = powered && delay <= loss_ratio(line) * period;
       if (s.edges[line] == Edges::NONE) live = false;
@@ -381,7 +439,7 @@ Result run(const Setup& s, VerilatedContext& context) {
         q3 = sample(3);
         q4 = sample(4);
         q6 = sample(6);
-        in_win = std::fabs(delay - period - p.phase_offset) < p.window;
+        in_win = std::fabs(delay - period) < p.window;
         if (delay > p.late7_ratio * period) late7 = true;
         if (delay > p.late3_ratio * period) late3 = true;
         if (++carried == 16) {
@@ -392,34 +450,33 @@ Result run(const Setup& s, VerilatedContext& context) {
       if (out.flag_clr) late7 = late3 = false;
 
       // PUMP
+      // The kick request starts its DN pulse in the second cycle of its tick, closed by the watchdog on a dead
+      // line, and the PFD stays off for the whole tick.
       if (out.vctrl_rst && out.bias_en) {
         vctrl = p.vmid + (vctrl - p.vmid) * std::exp(-period / p.reset_tau);
-      } else if (out.aflc_en && live) {
-        bool up_region = !q2 || (!q4 && q6) || (q4 && !q3);
-        bool down_region = q2 && q3 && q4 && q6;
-        double up_time = 0, down_time = 0;
-        if (kick_armed && out.kick) {
-          double width = period - delay / 8.0;
+      } else if (out.aflc_en) {
+        double rise = 0, fall = 0;
+        if (kick_armed && k == 1) {
           double longest = p.kick_watchdog * period;
-          down_time += (width <= 0 || width > longest) ? longest : width;
-          kick_armed = false;
-          holdoff = 2;
+          double width = live ? std::min(period - delay / 8.0 - p.kick_short, longest) : longest;
+          fall += p.dn[out.code] * std::max(0.0, width - p.kick_loss[out.code]);
         }
-        if (up_region) {
-          up_time += duty * period;
-        } else if (down_region) {
-          down_time += duty * period;
-        } else if (holdoff == 0) {
-          double error = delay - period - p.phase_offset;
-          if (error > 0) up_time += error;
-          else down_time -= error;
+        if (live) {
+          bool up_region = !q2 || (!q4 && q6) || (q4 && !q3);
+          bool down_region = q2 && q3 && q4 && q6;
+          if (up_region) {
+            rise += p.up[out.code] * duty * period;
+          } else if (down_region) {
+            fall += p.dn[out.code] * duty * period;
+          } else if (!out.kick) {
+            double charge = p.law[out.code].at(delay - period + p.observer_skew - p.law_shift);
+            if (charge > 0) rise += charge;
+            else fall -= charge;
+          }
         }
-        double rise = p.up[out.code] * up_time / p.c_loop;
-        double fall = p.dn[out.code] * down_time / p.c_loop;
-        if (rise > 0 && vctrl < p.pump_top) vctrl = std::min(vctrl + rise, p.pump_top);
-        if (fall > 0 && vctrl > p.pump_bottom) vctrl = std::max(vctrl - fall, p.pump_bottom);
+        if (rise > 0 && vctrl < p.pump_top) vctrl = std::min(vctrl + rise / p.c_loop, p.pump_top);
+        if (fall > 0 && vctrl > p.pump_bottom) vctrl = std::max(vctrl - fall / p.c_loop, p.pump_bottom);
       }
-      if (holdoff > 0) --holdoff;
 
       // COMPARATORS
       double high = p.v_hi + s.cmp_offset, low = p.v_lo + s.cmp_offset;
@@ -433,6 +490,11 @@ Result run(const Setup& s, VerilatedContext& context) {
       }
 
       // RECORD
+      if (trace)
+        std::fprintf(stderr, "%5d %d %2d %s code %d rst %d en %d kick %d | vctrl %.4f D/T %.4f live %d up %d dn %d win %d "
+                     "l7 %d l3 %d hi %d lo %d edge %d dip %.4f\n", tick, k, state, LINE_NAMES[line], out.code,
+                     out.vctrl_rst, out.aflc_en, out.kick, vctrl, delay / period, live, !q2 || (!q4 && q6) || (q4 && !q3),
+                     q2 && q3 && q4 && q6, in_win, late7, late3, cmp_hi, cmp_lo, edge_clk, vreg_step);
       if (started) {
         r.vmin = std::min(r.vmin, vctrl);
         double v_edge = now.tune.vctrl_for(loss_ratio(line) * period);
@@ -826,11 +888,12 @@ std::vector<Case> build_cases(const Params& tt, const Params& ss, const Params& 
 
 int main(int argc, char** argv) {
   std::map<std::string, std::string> files;
-  std::string probe;
+  std::string probe, trace;
   for (int i = 1; i + 1 < argc; i += 2) {
     std::string key = argv[i];
     if (key == "--tt" || key == "--ss" || key == "--ff") files[key.substr(2)] = argv[i + 1];
     else if (key == "--probe") probe = argv[i + 1];
+    else if (key == "--trace") trace = argv[i + 1];
     else {
       std::fprintf(stderr, "logic_bench: unknown option %s\n", key.c_str());
       return 2;
@@ -846,6 +909,8 @@ int main(int argc, char** argv) {
       std::printf("fast_lock_vctrl_800 = %.4f\n", v);
       std::printf("fast_gain_800_ps_per_v = %.1f\n", p.line[FAST].tune.gain(v) * 1e12);
       std::printf("fast_a0_800 = %.4f\n", loop_gain(p, FAST, 1.25e-9, p.phase_offset, 0));
+      std::printf("charge_code1_plus20ps_fc = %.4f\n", p.law[1].at(20e-12) * 1e15);
+      std::printf("charge_code1_minus150ps_fc = %.4f\n", p.law[1].at(-150e-12) * 1e15);
       return 0;
     }
     for (const char* corner : {"tt", "ss", "ff"})
@@ -856,11 +921,13 @@ int main(int argc, char** argv) {
     std::vector<Case> cases = build_cases(tt, ss, ff);
     int failures = 0;
     for (const Case& c : cases) {
-      Result r = run(c.setup, context);
-      std::string miss = c.check(r, c.setup);
+      bool traced = !trace.empty() && c.setup.name.find(trace) != std::string::npos;
+      if (traced) std::fprintf(stderr, "TRACE %s\n", c.setup.name.c_str());
+      Result r = run(c.setup, context, traced);
+      std::string miss = r.failure.empty() ? c.check(r, c.setup) : r.failure;
       if (!miss.empty()) ++failures;
-      std::printf("%s %s: %s%s%s\n", miss.empty() ? "pass" : "FAIL", c.setup.name.c_str(), describe(r).c_str(),
-                  miss.empty() ? "" : " -- ", miss.c_str());
+      std::string summary = r.failure.empty() ? describe(r) + (miss.empty() ? "" : " -- " + miss) : miss;
+      std::printf("%s %s: %s\n", miss.empty() ? "pass" : "FAIL", c.setup.name.c_str(), summary.c_str());
     }
     std::printf("runs = %zu\n", cases.size());
     std::printf("failures = %d\n", failures);

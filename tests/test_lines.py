@@ -224,3 +224,20 @@ def test_ramp_limit_stops_at_the_first_loss(tmp_path):
 def test_timing_of_a_missing_run_fails(tmp_path):
     with pytest.raises(MeasureError):
         lines.timing(tmp_path, "absent", 1.8, PERIOD, 0.0)
+
+
+# WORST LINE
+
+def test_worst_of_lines_picks_either_line():
+    figures = {"fast": {"lag_ns": 2.1}, "slow": {"lag_ns": 2.6}}
+    assert measure.worst_of_lines(figures, "lag_ns", max) == pytest.approx(2.6)
+    assert measure.worst_of_lines(figures, "lag_ns", min) == pytest.approx(2.1)
+    swapped = {"fast": {"lag_ns": 2.6}, "slow": {"lag_ns": 2.1}}
+    assert measure.worst_of_lines(swapped, "lag_ns", max) == pytest.approx(2.6)
+
+
+def test_worst_of_lines_fails_when_a_line_lacks_the_figure():
+    with pytest.raises(MeasureError):
+        measure.worst_of_lines({"fast": {"lag_ns": 2.1}, "slow": {}}, "lag_ns", max)
+    with pytest.raises(MeasureError):
+        measure.worst_of_lines({}, "lag_ns", max)

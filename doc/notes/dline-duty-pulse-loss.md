@@ -16,7 +16,7 @@ through (`*_edge_limit_45`, `*_edge_limit_55`). We recorded these attempts (tt, 
 | separate starving pair per rail inverter, P starving devices 12 um | 1.27 / 1.06 |
 | as above with 16 um P starving devices | 1.24 / 1.06 |
 | cross coupling twice as strong | 1.33 / lost at the first point |
-| starving devices three times wider (reservoir on the virtual rails) | 1.08, not reached / about 0.9 |
+| starving devices four times wider, replicas too (reservoir on the virtual rails) | 1.08, not reached / about 0.9 |
 | starved inverter plus restoring inverter on each rail | unstarved stage 110 ps at tt, range lost, not pursued |
 | input buffer and entry trimmed for duty (dline-input-duty) | 1.25 / 1.25 |
 | P and N currents set apart by their own control branches, final sizes | 1.12 to 1.38 over the corners |

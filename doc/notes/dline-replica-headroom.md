@@ -13,4 +13,4 @@ diode may then take whatever gate drive it needs without touching the control de
 
 In the second revision the control current flows straight into the P replica, a standard PMOS of the same length as
 the starving PMOS, so pstarve sits near 0.4 to 0.5 V and the control device keeps about 0.4 V of headroom. The N
-replica has its own control branch (dline-control-lag).
+replica has its own control branch (line-control-lag).

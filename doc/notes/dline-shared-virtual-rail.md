@@ -13,4 +13,4 @@ switches second, so the late rail gets later. The feedback grows with the offset
 Each rail inverter now has its own starving NMOS and PMOS. With the same sizes the offset stays constant along the
 line (36 to 47 ps, set by the entry) instead of growing, and each virtual rail recovers for a whole period between
 uses instead of half of one. The cost is twice the starving gate area on pstarve and nstarve, which is part of the
-control lag (dline-control-lag).
+control lag (line-control-lag).
