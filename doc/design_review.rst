@@ -29,20 +29,24 @@ First and second reads
      - Forcing pulses of one reference high time, and forcing and phase lock at code 0.
      - Model ``false_locks`` over 32 starts a corner (both lines, 0 V to the top of the pump, 600 and 800 MHz, 45
        and 55 % duty), and the logic bench's L1 cases with a(0) of 0.25 and 1/56 from four starts at both duties.
+       The L1 cases pass. The model counts 3, 4 and 8 false locks at tt, ss and ff: none is a harmonic lock, each
+       locks on the period with cal_fail set (model-false-lock-calibration).
    * - L2
      - The kick flags alias from about 1.71T, and a binary search never kicks code 7, so weak and strong loops
        end with wrong codes and no cal_fail.
      - serious
      - Kick upward from code 0, one code a kick, late on either flag, kick code 7 before cal_fail.
      - Logic bench L2: a(0) = 0.20, 0.25, 0.30 (code 0) and 0.01 (cal_fail) at 45, 50 and 55 % duty, and the
-       codes of a(0) at 0.10 and 0.13.
+       codes of a(0) at 0.10 and 0.13. Six runs miss: a(0) of 0.20 and 0.25 keep code 2 and 1, because the kick
+       falls short of the PFD's charge near zero (logic-bench-open-cases).
    * - L3
      - A kick measures a chord of the tuning curve; with a small starved share every accepted code could leave the
        pole outside its window.
      - serious
      - 7T/8 kick, starved share of at least 0.3, V-to-I control with a fixed minimum current.
      - ``lines`` prints s on both lines (row line_starved_share, at least 0.44 at every corner), and ``model``
-       prints the pole rows after the logic's calibration.
+       prints the pole rows after the logic's calibration: f_ref/f_pole from 4.75 to 34.7, met at tt and ss and
+       missed at ff (1.30), where the PFD's charge near zero puts the loop's gain above the window.
    * - L4
      - At 55 % duty, D from 2.067T to 2.2T decodes as window. Above 4T the decode reads under.
      - serious
@@ -73,7 +77,8 @@ First and second reads
      - A start at code 3 rails vctrl in one forced cycle, the line stops and the loop ends in range_fail.
      - serious
      - As L1 and L2; the line and the DN pump keep working a kick's depth below V_lo.
-     - Logic bench B3 cases; model ``lock_time`` with a line switch; ``cpump_current`` holds UP and DN within 5 %
+     - Logic bench B3 cases (three miss: two starts at 1.9T that the fast line cannot reach, and a kick past the
+       slow line's edge limit); model ``lock_time`` with a line switch (2.35 µs at ss against 2 µs); ``cpump_current`` holds UP and DN within 5 %
        from 0.40 V.
    * - B4
      - At ss the pass device has 115 mV and no rejection is left at 20 MHz.
@@ -93,12 +98,13 @@ First and second reads
      - ``kick`` at tt, slow line at 600 MHz (the steepest lock point, K_DL 1751 ps/V), code 7, the deepest the
        pump gives (a = 0.32 from the pump's design values): the one-shot closes after 1419 ps and CLK8 keeps
        toggling. a = 0.6 is beyond the pump's reach. The logic bench's O1 case runs a(0) = 0.2 on a hyperbolic
-       curve.
+       curve and misses: it keeps code 1 (a = 0.40), the kick shortfall of L2.
    * - O2
      - The kick threshold moves with the static phase error and the tuning law.
      - serious
      - 7T/8 kick, PFD held off until two kicked edges, late3 only at code 0.
-     - Logic bench O2: a(0) from 0.09 to 0.28 with a 20 ps offset either way; ``kick`` at tt (late7 first at code
+     - Logic bench O2: a(0) from 0.09 to 0.28 with a 20 ps offset either way, 53 of 80 runs miss for the same
+       kick shortfall as L2; ``kick`` at tt (late7 first at code
        3, a = 0.159 from design values, and set at every code above).
    * - R1
      - A forcing pulse from CLK0 to the next CLK4 edge vanishes as D falls to 2T.

@@ -10,16 +10,19 @@ from measure import MeasureError  # noqa: E402
 import fit  # noqa: E402
 import runs  # noqa: E402
 
-# The fast line at 800 MHz with its controls held at a fixed code: it starts at the model's lock point, settles
-# (the transistor line creeps for about 15 ns after it starts), takes a phase step at STEP_CYCLE (a charge pulled out of vctrl, so that D grows by about STEP), and takes one
-# kick at KICK_CYCLE. Transistors and model run the same sequence.
+# The fast line at 800 MHz with its controls held at a fixed code, started at the model's lock point. aflc_en stays
+# low until ENABLE_CYCLE, because the transistor line creeps by about 3 % for 15 ns after it starts passing edges and
+# the loop would still be chasing that at the step. The loop then settles, takes a phase step at STEP_CYCLE (a charge
+# pulled out of vctrl, so that D grows by about STEP) and one kick at KICK_CYCLE. Transistors and model run the same
+# sequence.
 LINE = "fast"
 FREQUENCY = 800e6
 CODE = 1
 STEP = 100e-12
-STEP_CYCLE = 14
-KICK_CYCLE = 34
-CYCLES = 50
+ENABLE_CYCLE = 12
+STEP_CYCLE = 20
+KICK_CYCLE = 40
+CYCLES = 56
 PULSE = 1e-9
 PROBES = "v(clk0) v(clk8) v(xcore.vctrl) v(xcore.vreg)"
 
@@ -39,10 +42,10 @@ def pulse_points(start, current):
             f"{start + PULSE + 50e-12:.6g} 0)")
 
 
-def transistor_body(vdd, vctrl, step_at, charge, kick_at, preload, stop):
+def transistor_body(vdd, vctrl, enable_at, step_at, charge, kick_at, preload, stop):
     period = 1 / FREQUENCY
     level = {True: vdd, False: 0.0}
-    controls = {"bias_en": True, "ldo_en": True, "aflc_en": True, "sel_fast": LINE == "fast",
+    controls = {"bias_en": True, "ldo_en": True, "sel_fast": LINE == "fast",
                 "code0": bool(CODE & 1), "code1": bool(CODE & 2), "code2": bool(CODE & 4),
                 "rst": False, "rstb": True, "clr": False}
     sources = "\n".join(f"v{name} {name}_src 0 {level[on]}\nr{name} {name}_src {name} 1k"
@@ -55,6 +58,8 @@ rref ref_src ref_in 50
 
 * CONTROLS
 {sources}
+vaflc_en aflc_en_src 0 pwl(0 0 {enable_at:.6g} 0 {enable_at + 100e-12:.6g} {vdd})
+raflc_en aflc_en_src aflc_en 1k
 vkick kick_src 0 pulse(0 {vdd} {kick_at:.6g} 100p 100p {8 * period:.6g} 1)
 rkick kick_src kick 1k
 
@@ -78,6 +83,9 @@ ipreload xcore.vreg 0 pwl(0 {preload:.6g} 20p 0)
 istep xcore.vctrl 0 {pulse_points(step_at, charge / PULSE)}
 .ic v(xcore.vctrl)={vctrl:.5f}
 
+* The default solver's operating point can leave the lock sampler's poly resistors at 1e15 V; KLU finds it.
+.options klu
+
 .control
 option method=trap
 tran 1p {stop:.6g} 0 {period / 50:.6g}
@@ -99,11 +107,16 @@ def transistor_errors(table, vdd):
     return [(moment - period - error, error) for moment, error in measure.phase_errors(clk0, clk8)]
 
 
-def model_errors(table, launches):
-    """D - T of the model's line at each launch time."""
+def model_errors(table, launches, fraction):
+    """D - T of the model's line for an edge launched at each time: its delay that fraction of its flight after the
+    launch, as the lag was fitted."""
     period = 1 / FREQUENCY
     points = list(zip(measure.column(table, "time"), measure.column(table, "v(d)")))
-    return [fit.interpolate(points, launch) * 1e-9 - period for launch in launches]
+    errors = []
+    for launch in launches:
+        delay = fit.interpolate(points, launch) * 1e-9
+        errors.append(fit.interpolate(points, launch + fraction * delay) * 1e-9 - period)
+    return errors
 
 
 def compare_step(transistor, model, begin, end, step):
@@ -128,17 +141,17 @@ def compare(corner, params, params_file, found, poles):
     period = 1 / FREQUENCY
     vctrl, kdl = lock_point(params)
     charge = params["c_loop"] * STEP / kdl
+    enable_at = (ENABLE_CYCLE + 0.5) * period
     step_at = (STEP_CYCLE + 0.5) * period
     kick_at = (KICK_CYCLE + 0.25) * period
     stop = CYCLES * period
     preload = fit.interpolate(sorted(found[LINE]["currents"].items()), vctrl)
     includes = ["cells/dll_core.spice"]
-    if ".subckt edge_div" not in corner.netlist.read_text().lower():
-        includes.append("cells/edge_div.spice")
-    body = transistor_body(corner.vdd, vctrl, step_at, charge, kick_at, preload, stop)
+    body = transistor_body(corner.vdd, vctrl, enable_at, step_at, charge, kick_at, preload, stop)
     deck = ngrun.write_deck(corner.folder / "agreement_transistors", "phase step and kick, transistors", corner,
                             body, includes)
     result = ngrun.run_all([(deck, ["points"])])[0]
+    print(f"note: the transistor run took {result.cpu_seconds:.1f} s of CPU")
     table = measure.read_table(result.log.parent / "wave.txt")
     transistor = transistor_errors(table, corner.vdd)
 
@@ -147,10 +160,11 @@ def compare(corner, params, params_file, found, poles):
     first = [launch for launch, _ in transistor if launch < 1.5 * period]
     latency = first[0] if first else transistor[0][0] % period
     held = runs.Run("agreement_model", period, vstart=vctrl, line=LINE, logic=False, stop=stop, code=CODE,
-                    kick_at=kick_at - latency, waves=True)
+                    enable_at=enable_at - latency, kick_at=kick_at - latency, waves=True)
     runs.run_all([held], params_file, params, None, corner.folder, extra=[
         f"istep vctrl 0 {pulse_points(step_at - latency, charge / PULSE)}"])
-    model = model_errors(runs.read_wave(held, corner.folder), [launch - latency for launch, _ in transistor])
+    model = model_errors(runs.read_wave(held, corner.folder), [launch - latency for launch, _ in transistor],
+                         params[f"lag_{LINE}_read"])
 
     step_begin, step_end = step_at - period, kick_at
     settled = [error for launch, error in transistor if step_begin - 3 * period <= launch < step_begin]

@@ -12,26 +12,26 @@ import fit  # noqa: E402
 
 PS = 1e-12
 EDGE = 40e-12
+CORE = Path(__file__).resolve().parents[1] / "cells" / "dll_core.spice"
 
 # Lines are timed at the reference they serve at the slow end of their band: the fast line at 800 MHz and the
 # slow line at 600 MHz.
 LINES = {"fast": {"sel_fast": 1, "frequency": 800e6}, "slow": {"sel_fast": 0, "frequency": 600e6}}
 
-# Tuning: vctrl ramps down from the top of the pump to 0 V and back up, slowly through the comparator window, with
+# Tuning: vctrl ramps down from the top of the pump to BOTTOM and back up, slowly through the comparator window, with
 # the reference period following a generic delay curve scaled to the line (DELAY_GUESS at 1 V). The delay lags vctrl
 # by several periods; the two ramps see the lag with opposite signs, so their mean is the settled curve and their
-# distance gives the lag. The mean still reads a few percent long where the curve bends, so the table is scaled to
-# the delay settled at VMID before the ramps. vreg then steps at VMID for the vreg gain, and after the ramps the
-# reference stops for the line's static current.
+# distance gives the lag. The mean still reads a few percent long where the curve bends, and the line is a little
+# faster at a period equal to its delay than at the ramps' period, so the table is later scaled to the lock bench.
+# The run starts with a hold at the top while the line creeps after its start, and after the ramps the reference
+# stops for the line's static current. The table is held below BOTTOM, where the line is starved flat.
 GRID = (0.0, 0.2, 0.4, 0.55, 0.7, 0.78, 0.85, 0.92, 1.0, 1.08, 1.16, 1.23, 1.29, 1.35, 1.45, 1.6)
 SHAPE = ((0.0, 2.2), (0.4, 1.65), (0.78, 1.23), (1.0, 1.0), (1.26, 0.83), (1.6, 0.72))
 DELAY_GUESS = {"fast": 1.2e-9, "slow": 1.55e-9}
-TOP, WINDOW_HIGH, WINDOW_LOW = 1.6, 1.35, 0.7
-FAST_RATE, SLOW_RATE = 0.08e9, 0.03e9
-WARM_PERIODS = 12
+TOP, WINDOW_HIGH, WINDOW_LOW, BOTTOM = 1.6, 1.35, 0.7, 0.2
+FAST_RATE, SLOW_RATE = 0.08e9, 0.05e9
 VREG_LEVEL = 1.0
-VREG_STEP = -0.03
-VREG_PERIODS = 6
+START_HOLD = 5e-9
 HOLD = 3e-9
 IDLE_TIME = 6e-9
 LINE_LOAD = 0.8e-3
@@ -42,9 +42,9 @@ LINE_LOAD = 0.8e-3
 # the line's lag out of the figure.
 DUTIES = (0.45, 0.55)
 EDGE_DELAY = 1.4
-CHIRP_FROM, CHIRP_TO = 0.9, 1.6
-CHIRP_CYCLES = 12
-REST_CYCLES = 3
+CHIRP_FROM, CHIRP_TO = 1.0, 1.6
+CHIRP_CYCLES = 8
+REST_CYCLES = 2
 
 
 # CLOCK AND LEVEL WAVEFORMS
@@ -66,6 +66,25 @@ def pwl_text(points):
     return " ".join(f"{moment:.6g} {value:.6g}" for moment, value in points)
 
 
+def core_wires(nodes, core=CORE):
+    """Bench lines for the wire capacitors that dll_core places on the given nodes.
+
+    The line's delay moves by about 4 % with the 4 fF on each tap, so the benches must carry the core's own wires.
+    """
+    found = []
+    for line in Path(core).read_text().splitlines():
+        fields = line.split()
+        if len(fields) == 4 and fields[0][0] in "cC" and fields[2] == "vss" and fields[1] in nodes:
+            found.append(f"{fields[0]} {fields[1]} 0 {fields[3]}")
+    missing = set(nodes) - {line.split()[1] for line in found}
+    if missing:
+        raise MeasureError(f"dll_core has no wire on {', '.join(sorted(missing))}")
+    return "\n".join(found)
+
+
+LINE_WIRES = [f"t{n}" for n in range(9)] + ["ref", "refb", "vctrl"]
+
+
 def guessed_delay(line, voltage):
     """Generic tuning shape, used only to pick the reference period."""
     return DELAY_GUESS[line] * fit.interpolate(SHAPE, voltage)
@@ -75,23 +94,20 @@ def guessed_delay(line, voltage):
 
 def line_plan(line):
     """Segments of the tuning run: (name, vctrl at start, vctrl at end, vreg offset, duration)."""
-    period = 1.15 * guessed_delay(line, VREG_LEVEL)
     down = [("down", TOP, WINDOW_HIGH, (TOP - WINDOW_HIGH) / FAST_RATE),
             ("down", WINDOW_HIGH, WINDOW_LOW, (WINDOW_HIGH - WINDOW_LOW) / SLOW_RATE),
-            ("down", WINDOW_LOW, 0.0, WINDOW_LOW / FAST_RATE)]
+            ("down", WINDOW_LOW, BOTTOM, (WINDOW_LOW - BOTTOM) / FAST_RATE)]
     up = [("up", start, end, duration) for _, end, start, duration in reversed(down)]
-    plan = [("warm", VREG_LEVEL, VREG_LEVEL, 0.0, WARM_PERIODS * period),
-            ("vreg", VREG_LEVEL, VREG_LEVEL, VREG_STEP, VREG_PERIODS * period),
-            ("top", TOP, TOP, 0.0, HOLD)]
+    plan = [("top", TOP, TOP, 0.0, START_HOLD)]
     plan += [(name, start, end, 0.0, duration) for name, start, end, duration in down]
-    plan += [("bottom", 0.0, 0.0, 0.0, HOLD)]
+    plan += [("bottom", BOTTOM, BOTTOM, 0.0, HOLD)]
     plan += [(name, start, end, 0.0, duration) for name, start, end, duration in up]
     return plan
 
 
 def line_waveforms(line, vdd, start=0.5e-9):
     """PWL points of vctrl, of the vreg offset and of the reference, the segment times, and the stop time."""
-    vctrl, vreg, segments = [(0.0, VREG_LEVEL)], [(0.0, 0.0)], []
+    vctrl, vreg, segments = [(0.0, TOP)], [(0.0, 0.0)], []
     moment = start
     for name, begin, end, offset, duration in line_plan(line):
         vctrl += [(moment + 20e-12, begin), (moment + duration, end)]
@@ -110,7 +126,7 @@ def line_waveforms(line, vdd, start=0.5e-9):
 
 def line_body(vdd, line, vreg_set):
     vctrl, vreg, clock, _, stop = line_waveforms(line, vdd)
-    loads = "\n".join(f"cclk{n} clk{n} 0 20f\ncobs{n} obs{n} 0 15f" for n in range(9))
+    loads = "\n".join(f"cclk{n} clk{n} 0 20f\ncobs{n} obs{n} 0 15f" for n in range(9)) + "\n" + core_wires(LINE_WIRES)
     return f"""
 vvdd vdd 0 {vdd}
 von on_src 0 {vdd}
@@ -134,6 +150,8 @@ xbuf vdd 0 t0 t1 t2 t3 t4 t5 t6 t7 t8 clk0 clk1 clk2 clk3 clk4 clk5 clk6 clk7 cl
 + obs0 obs1 obs2 obs3 obs4 obs5 obs6 obs7 obs8 phase_buf
 {loads}
 
+.options klu
+
 .control
 option method=trap
 tran 1p {stop:.6g} 0 40p
@@ -147,9 +165,8 @@ echo "points = $&points"
 
 
 def read_line(table, line, vdd):
-    """Settled tuning table on GRID, the lag, the vreg gain, and the line's current at each grid point and idle."""
+    """Tuning table on GRID, the lag between the ramps, and the line's current at each grid point and idle."""
     _, _, _, segments, _ = line_waveforms(line, vdd)
-    span = {name: (begin, end) for name, begin, end in segments if name not in ("down", "up")}
     ramps = {kind: (min(begin for name, begin, _ in segments if name == kind),
                     max(end for name, _, end in segments if name == kind)) for kind in ("down", "up")}
     time = measure.column(table, "time")
@@ -157,7 +174,8 @@ def read_line(table, line, vdd):
     current = measure.column(table, "i(vsense)")
     clk0 = measure.crossings(time, measure.column(table, "v(clk0)"), vdd / 2)
     clk8 = measure.crossings(time, measure.column(table, "v(clk8)"), vdd / 2)
-    edges = fit.paired_delays(clk0, clk8, 0.0, time[-1], guessed_delay(line, VREG_LEVEL))
+    edges = fit.paired_delays(clk0, clk8, 0.0, time[-1],
+                              lambda launch: guessed_delay(line, fit.interpolate(vctrl, launch)))
 
     # Each edge is placed at vctrl halfway through its flight.
     def branch(begin, end):
@@ -167,46 +185,233 @@ def read_line(table, line, vdd):
 
     down, up = branch(*ramps["down"]), branch(*ramps["up"])
     for name, found in (("down", down), ("up", up)):
-        if len(found) < 8 or found[0][0] > GRID[2] or found[-1][0] < GRID[-3]:
+        if len(found) < 8 or found[0][0] > WINDOW_LOW or found[-1][0] < WINDOW_HIGH:
             raise MeasureError(f"the {line} line's {name} ramp gave {len(found)} edges, not covering "
-                               f"{GRID[2]:.2f} to {GRID[-3]:.2f} V")
+                               f"{WINDOW_LOW:.2f} to {WINDOW_HIGH:.2f} V")
     lag = fit.ramp_lag(down, up, VREG_LEVEL, SLOW_RATE)
-    warm = [(launch - span["warm"][0], delay) for launch, delay in edges
-            if span["warm"][0] <= launch and launch + delay <= span["warm"][1]]
-    if len(warm) < 3:
-        raise MeasureError(f"the {line} line gave {len(warm)} edges at VMID before the ramps")
-    anchor = fit.settled_delay(warm, lag)
-    scale = anchor / ((fit.interpolate(down, VREG_LEVEL) + fit.interpolate(up, VREG_LEVEL)) / 2)
-    table_points = [(voltage, scale * (fit.interpolate(down, voltage) + fit.interpolate(up, voltage)) / 2)
-                    for voltage in GRID]
-
-    stepped = [(launch - span["vreg"][0], delay) for launch, delay in edges
-               if span["vreg"][0] <= launch and launch + delay <= span["vreg"][1]]
-    if len(stepped) < 4:
-        raise MeasureError(f"the {line} line gave {len(stepped)} edges with vreg stepped")
-    vreg_gain = (fit.settled_delay(stepped, lag) - anchor) / VREG_STEP
+    table_points = [(voltage, (fit.interpolate(down, voltage) + fit.interpolate(up, voltage)) / 2) for voltage in GRID]
 
     def mean_current(begin, end):
         return measure.mean_power(time, [1.0] * len(time), current, begin, end)
 
     currents = {}
     for voltage in GRID:
-        moments = [moment for moment, level in vctrl if abs(level - voltage) < 1e-9]
         crossing = [moment for kind in ("down", "up") for moment in
-                    [fit.voltage_time(vctrl, voltage, *ramps[kind])] if moment is not None]
+                    [fit.voltage_time(vctrl, max(voltage, BOTTOM), *ramps[kind])] if moment is not None]
         if not crossing:
-            crossing = moments[:1]
+            raise MeasureError(f"vctrl never passed {voltage:.2f} V in the {line} line's tuning run")
         currents[voltage] = sum(mean_current(max(time[0], moment - 1e-9), min(time[-1], moment + 1e-9))
                                 for moment in crossing) / len(crossing)
     return {
         "table": table_points,
-        "scale": scale,
         "lag": lag,
-        "vreg_gain": vreg_gain,
-        "current_vmid": mean_current(span["warm"][1] - 3e-9, span["warm"][1]),
+        "current_vmid": currents[VREG_LEVEL],
         "current_idle": mean_current(time[-1] - 2e-9, time[-1]),
         "currents": currents,
     }
+
+
+# LOCK POINT
+
+# The line runs where its table gives one period of the reference at its band end, with the core's wires and the
+# pilot's lumped load on each observer tap. vctrl is the core's node: the pump, idle, the comparators and both lines'
+# control gates, free from the operating point. After LOCK_SETTLE cycles a current pulse of LOCK_PULSE pulls a charge
+# out of vctrl that should lengthen D by about LOCK_STEP, and after LOCK_STEPPED more cycles vreg steps by VREG_STEP
+# for LOCK_VREG cycles. The settled delay anchors the tuning table, the charge and vctrl's fall give the loop
+# capacitance the line sees while it runs, D's answer to vctrl gives the line's lag and the point of an edge's flight
+# at which the edge reads the line, and the vreg step its vreg gain.
+LOCK_SETTLE = 10
+LOCK_STEPPED = 10
+LOCK_VREG = 4
+LOCK_STEP = 100e-12
+LOCK_STEP_MAX = 0.15
+LOCK_PULSE = 1e-9
+VREG_STEP = -0.03
+OBSERVER_LOAD = "10f"
+OBSERVED = ["obs0", "obs1", "obs2", "obs3", "obs4", "obs6", "obs8"]
+
+
+def lock_plan(line, voltage, table, capacitance):
+    """Period, the charge of the pulse, and the times of the pulse and of the vreg step, the first launch being at
+    0.5 ns."""
+    period = 1 / LINES[line]["frequency"]
+    step = min(LOCK_STEP / fit.slope(table, voltage), LOCK_STEP_MAX, voltage)
+    step_at = 0.5e-9 + (LOCK_SETTLE + 0.3) * period
+    return period, capacitance * step, step_at, step_at + LOCK_STEPPED * period
+
+
+def lock_body(vdd, line, voltage, table, capacitance, vreg_set):
+    period, charge, step_at, vreg_at = lock_plan(line, voltage, table, capacitance)
+    current = charge / LOCK_PULSE
+    clock, _, stop = clock_pwl([(period, 0.5, LOCK_SETTLE + LOCK_STEPPED + LOCK_VREG)], vdd, 0.5e-9)
+    loads = "\n".join(f"cclk{n} clk{n} 0 20f" for n in range(9))
+    loads += "\n" + "\n".join(f"cload_{node} {node} 0 {OBSERVER_LOAD}" for node in OBSERVED)
+    return f"""
+vvdd vdd 0 {vdd}
+von on_src 0 {vdd}
+ron on_src on 1k
+vlow low 0 0
+vhigh high 0 {vdd}
+xbias vdd 0 on vref nbias pbias bias
+vvreg vreg 0 pwl(0 {vreg_set:.6g} {vreg_at:.6g} {vreg_set:.6g} {vreg_at + 20e-12:.6g} {vreg_set + VREG_STEP:.6g})
+vsel sel_src 0 {vdd if LINES[line]["sel_fast"] else 0}
+rsel sel_src sel_fast 1k
+vref_in ref_src 0 pwl({pwl_text(clock)})
+rref ref_src ref_in 50
+xinbuf vdd 0 ref_in ref refb inbuf
+xline vreg 0 ref refb sel_fast vctrl nbias t0 t1 t2 t3 t4 t5 t6 t7 t8 dline_pair
+xbuf vdd 0 t0 t1 t2 t3 t4 t5 t6 t7 t8 clk0 clk1 clk2 clk3 clk4 clk5 clk6 clk7 clk8
++ obs0 obs1 obs2 obs3 obs4 obs5 obs6 obs7 obs8 phase_buf
+{loads}
+{core_wires(LINE_WIRES + OBSERVED)}
+
+* CONTROL NODE
+* The pump is idle and held out of reset; the pulse stands for the loop's phase step.
+xpump vdd 0 nbias low high low high low low low low vmid vctrl cpump
+xcmp vdd 0 vref nbias vctrl vmid cmp_hi cmp_lo vcmp
+ccmp_hi cmp_hi 0 5f
+ccmp_lo cmp_lo 0 5f
+ipulse vctrl 0 pwl(0 0 {step_at:.6g} 0 {step_at + 50e-12:.6g} {current:.6g} {step_at + LOCK_PULSE:.6g} {current:.6g}
++ {step_at + LOCK_PULSE + 50e-12:.6g} 0)
+.ic v(vctrl)={voltage:.5f}
+.options klu
+
+.control
+option method=trap
+tran 1p {stop + 1.5 * period:.6g} 0 40p
+set wr_singlescale
+set wr_vecnames
+wrdata wave.txt v(clk0) v(clk8) v(vctrl)
+let points = length(time)
+echo "points = $&points"
+.endc
+"""
+
+
+def mean_level(points, begin, end):
+    """Mean of a (time, value) waveform over [begin, end], from its linear interpolation."""
+    count = 200
+    return sum(fit.interpolate(points, begin + (index + 0.5) * (end - begin) / count) for index in range(count)) / count
+
+
+def read_lock(table, line, voltage, tuning, capacitance, vdd):
+    """Settled delay at the lock point, the creep after the start, the loop capacitance from the pulse, the two lags,
+    and the vreg gain there."""
+    period, charge, step_at, vreg_at = lock_plan(line, voltage, tuning, capacitance)
+    time = measure.column(table, "time")
+    vctrl = list(zip(time, measure.column(table, "v(vctrl)")))
+    first = measure.crossings(time, measure.column(table, "v(clk0)"), vdd / 2, "rise")
+    last = measure.crossings(time, measure.column(table, "v(clk8)"), vdd / 2, "rise")
+    edges = fit.paired_delays(first, last, 0.0, time[-1], period)
+    settled = [(launch, delay) for launch, delay in edges if launch + delay < step_at]
+    if len(settled) < LOCK_SETTLE - 3:
+        raise MeasureError(f"the {line} line carried {len(settled)} edges before its lock step")
+    before = sum(delay for _, delay in settled[-3:]) / 3
+
+    # vctrl's level before the pulse and one period after it, where the line's kicks average out
+    level = mean_level(vctrl, step_at - period, step_at)
+    end = step_at + LOCK_PULSE + 100e-12
+    fallen = mean_level(vctrl, end, end + period)
+    if not level - fallen > 0:
+        raise MeasureError(f"the charge pulse did not lower vctrl in the {line} line's lock bench")
+    drive = [(moment, (level - value) / (level - fallen)) for moment, value in vctrl
+             if step_at - period <= moment <= vreg_at]
+    drive[0] = (drive[0][0], 0.0)
+    stepped = [(launch, delay) for launch, delay in edges
+               if step_at - 2 * period <= launch and launch + delay < vreg_at]
+    short, long, after, fraction = fit.cascade_lag(stepped, [(step_at - 2 * period, 0.0)] + drive, before)
+
+    ahead = [delay for launch, delay in edges if vreg_at - 3 * period <= launch and launch + delay < vreg_at]
+    behind = [delay for launch, delay in edges if launch > vreg_at + (LOCK_VREG - 3) * period]
+    if len(ahead) < 2 or len(behind) < 2:
+        raise MeasureError(f"the {line} line carried too few edges around its vreg step")
+    vreg_gain = (sum(behind) / len(behind) - sum(ahead) / len(ahead)) / VREG_STEP
+    return {"delay": before, "creep": before - settled[2][1], "capacitance": charge / (level - fallen),
+            "lag_short": short, "lag_long": long, "read": fraction, "step_delay": after - before,
+            "step_voltage": fallen - level,
+            "vreg_gain": vreg_gain}
+
+
+# OBSERVER SKEW
+
+# The PFD sees obs8 - obs0, which runs longer than CLK8 - CLK0 by the loads on the observer taps. The fast line at its
+# lock point drives the phase buffers, whose observer taps carry every receiver of dll_core and its wires, for
+# SKEW_CYCLES cycles; the skew is taken over the cycles after the first two. Ideal taps will not do: with the slow
+# edges of a starved tap the skew moves by several picoseconds with the tap's shape. The receivers cost ten times the
+# line's simulation time, so the lock bench has a lumped load instead.
+SKEW_CYCLES = 5
+SKEW_LINE = "fast"
+
+
+def skew_body(vdd, voltage, vreg_set):
+    period = 1 / LINES[SKEW_LINE]["frequency"]
+    clock, _, stop = clock_pwl([(period, 0.5, SKEW_CYCLES)], vdd, 0.5e-9)
+    clocks = "\n".join(f"cclk{n} clk{n} 0 20f" for n in range(9))
+    return f"""
+vvdd vdd 0 {vdd}
+von on_src 0 {vdd}
+ron on_src on 1k
+vlow low 0 0
+vhigh high 0 {vdd}
+xbias vdd 0 on vref nbias pbias bias
+vvreg vreg 0 {vreg_set:.6g}
+vvctrl vctrl 0 {voltage:.5f}
+vsel sel_src 0 {vdd if LINES[SKEW_LINE]["sel_fast"] else 0}
+rsel sel_src sel_fast 1k
+vref_in ref_src 0 pwl({pwl_text(clock)})
+rref ref_src ref_in 50
+xinbuf vdd 0 ref_in ref refb inbuf
+xline vreg 0 ref refb sel_fast vctrl nbias t0 t1 t2 t3 t4 t5 t6 t7 t8 dline_pair
+xbuf vdd 0 t0 t1 t2 t3 t4 t5 t6 t7 t8 clk0 clk1 clk2 clk3 clk4 clk5 clk6 clk7 clk8
++ obs0 obs1 obs2 obs3 obs4 obs5 obs6 obs7 obs8 phase_buf
+{clocks}
+{core_wires(LINE_WIRES + OBSERVED + ["edge_clk"])}
+
+* RECEIVERS OF THE OBSERVER TAPS
+* The AFLC is disabled, so the PFD is free running; its outputs carry the pump's switches.
+xpfd vdd 0 obs0 obs8 obs4 high low low up upb dn dnb pfd
+xaflc vdd 0 ref obs0 obs2 obs3 obs4 obs6 q3 low low force_up force_dn upper under pd_en aflc
+xsampler vdd 0 obs0 obs1 obs3 obs8 upper low in_win q3 late7 late3 lock_sampler
+xedge vdd 0 obs8 high edge_clk edge_div
+cup up 0 10f
+cupb upb 0 10f
+cdn dn 0 10f
+cdnb dnb 0 10f
+cforce_up force_up 0 4f
+cforce_dn force_dn 0 4f
+cpd_en pd_en 0 3f
+cin_win in_win 0 3f
+clate7 late7 0 3f
+clate3 late3 0 3f
+
+* The default solver's operating point leaves the lock sampler's poly resistors at 1e15 V here; KLU finds it.
+.options klu
+
+.control
+option method=trap
+tran 1p {stop + 1.5 * period:.6g} 0 40p
+set wr_singlescale
+set wr_vecnames
+wrdata wave.txt v(clk0) v(clk8) v(obs0) v(obs8)
+let points = length(time)
+echo "points = $&points"
+.endc
+"""
+
+
+def read_skew(table, vdd):
+    """Mean of (obs8 - obs0) - (CLK8 - CLK0) over the edges launched after the first two cycles."""
+    period = 1 / LINES[SKEW_LINE]["frequency"]
+    time = measure.column(table, "time")
+    delays = {}
+    for name in ("clk", "obs"):
+        first = measure.crossings(time, measure.column(table, f"v({name}0)"), vdd / 2, "rise")
+        last = measure.crossings(time, measure.column(table, f"v({name}8)"), vdd / 2, "rise")
+        delays[name] = fit.paired_delays(first, last, 0.5e-9 + 1.75 * period, time[-1], period)
+    if len(delays["clk"]) < SKEW_CYCLES - 3 or len(delays["clk"]) != len(delays["obs"]):
+        raise MeasureError(f"the skew bench paired {len(delays['clk'])} clock and {len(delays['obs'])} observer edges")
+    skews = [observed - clocked for (_, clocked), (_, observed) in zip(delays["clk"], delays["obs"])]
+    return sum(skews) / len(skews)
 
 
 # EDGE LOSS
@@ -232,7 +437,7 @@ def edge_clock(plan, vdd, start=0.5e-9):
 
 def edge_body(vdd, line, voltage, delay, duty, vreg_set):
     clock, _, stop = edge_clock(edge_plan(delay, duty), vdd)
-    loads = "\n".join(f"cclk{n} clk{n} 0 20f\ncobs{n} obs{n} 0 15f" for n in range(9))
+    loads = "\n".join(f"cclk{n} clk{n} 0 20f\ncobs{n} obs{n} 0 15f" for n in range(9)) + "\n" + core_wires(LINE_WIRES)
     return f"""
 vvdd vdd 0 {vdd}
 von on_src 0 {vdd}
@@ -249,6 +454,8 @@ xline vreg 0 ref refb sel_fast vctrl nbias t0 t1 t2 t3 t4 t5 t6 t7 t8 dline_pair
 xbuf vdd 0 t0 t1 t2 t3 t4 t5 t6 t7 t8 clk0 clk1 clk2 clk3 clk4 clk5 clk6 clk7 clk8
 + obs0 obs1 obs2 obs3 obs4 obs5 obs6 obs7 obs8 phase_buf
 {loads}
+
+.options klu
 
 .control
 option method=trap
@@ -379,7 +586,7 @@ wrdata reset.txt v(vctrl) v(vmid)
 # ramps for the ends of the pump run at code 0 alone: from VMID down to 0 V, then up to RAMP_TO_V.
 PUMP_CODES = (1, 3, 7, 0)
 RAMP_START = 2e-9
-RAMP_RATE = 1e7
+RAMP_RATE = 2e7
 RAMP_TURN = RAMP_START + 1.1 / RAMP_RATE
 RAMP_TO_V = 1.8
 
@@ -467,27 +674,56 @@ def read_pump(table, figures):
 
 # PFD
 
-# The PFD drives a pump at 800 MHz with obs8 one period plus an offset behind obs0: four cycles at -20 ps, then four
-# at +20 ps. Each code is a run of its own, because a pump branch switched on during a run takes tens of
-# nanoseconds to settle.
-PFD_CODES = (0, 1, 3, 7)
-PFD_SHIFT = 20e-12
+# The PFD drives a pump on its own MIM capacitor at 800 MHz, with obs8 one period plus an error behind obs0. The
+# error steps from late to early through PFD_ERRORS and back, each level held for PFD_HOLD cycles, and the charge of
+# the last cycle of each level is kept: the first cycle after a change still carries part of the charge of the one
+# before. The pump remembers several cycles, so a level reached from the late side gives more UP charge than the
+# same level reached from the early side. The loop's law is the pass from the late side, which the agreement bench
+# (a late step) follows; the current through the zero for the pole rows is taken from the mean of both passes,
+# which a loop dithering about its lock point sees. After a
+# cycle at zero error the PFD is disabled and force_dn gives one kick, from CLK4 to the next CLK3, whose charge is
+# read over two cycles. vctrl sits where the fast line locks at 800 MHz, because the pump's zero moves by several
+# picoseconds over the comparator window. Each code is a run of its own, because a pump branch switched on during a
+# run takes tens of nanoseconds to settle; the codes between those measured are interpolated on the DC current.
+PFD_CODES = (0, 1, 7)
+PFD_ERRORS = (90e-12, 40e-12, 12e-12, 4e-12, -4e-12, -12e-12, -40e-12, -90e-12)
+PFD_HOLD = 2
 PFD_PERIOD = 1.25e-9
-PFD_CYCLES = 3
 PFD_START = 0.5e-9
+KICK_WIDTH = PFD_PERIOD * 7 / 8
 
 
-def pfd_body(vdd, code):
-    shifts = [-PFD_SHIFT] * PFD_CYCLES + [PFD_SHIFT] * PFD_CYCLES
-    obs0 = clock_pwl([(PFD_PERIOD, 0.5, len(shifts) + 1)], vdd, PFD_START)[0]
+def pfd_levels():
+    """The error levels in the order they are run: PFD_ERRORS from late to early, then back without repeating the
+    earliest."""
+    return list(PFD_ERRORS) + list(reversed(PFD_ERRORS[:-1]))
+
+
+def pfd_plan():
+    """Error of each cycle: one settling cycle at zero error, every level of pfd_levels(), a cycle at zero error, and
+    the kicked cycle and the one after it."""
+    return [0.0] + [error for error in pfd_levels() for _ in range(PFD_HOLD)] + [0.0] * 3
+
+
+def pfd_kick_cycle():
+    return len(pfd_plan()) - 2
+
+
+def pfd_body(vdd, code, level):
+    errors = pfd_plan()
+    kicked = PFD_START + pfd_kick_cycle() * PFD_PERIOD
+    enable = [(0.0, vdd), (kicked + 0.1 * PFD_PERIOD, vdd), (kicked + 0.1 * PFD_PERIOD + EDGE, 0.0)]
+    force = [(0.0, 0.0), (kicked + PFD_PERIOD / 2, 0.0), (kicked + PFD_PERIOD / 2 + EDGE, vdd),
+             (kicked + PFD_PERIOD / 2 + KICK_WIDTH, vdd), (kicked + PFD_PERIOD / 2 + KICK_WIDTH + EDGE, 0.0)]
+    obs0 = clock_pwl([(PFD_PERIOD, 0.5, len(errors) + 1)], vdd, PFD_START)[0]
     obs8, obs4 = [(0.0, 0.0)], [(0.0, 0.0)]
-    for cycle, shift in enumerate(shifts):
-        for points, delay in ((obs8, PFD_PERIOD + shift), (obs4, PFD_PERIOD / 2 + shift / 2)):
+    for cycle, error in enumerate(errors):
+        for points, delay in ((obs8, PFD_PERIOD + error), (obs4, PFD_PERIOD / 2 + error / 2)):
             moment = PFD_START + cycle * PFD_PERIOD + delay
             points += [(moment, 0.0), (moment + EDGE, vdd), (moment + PFD_PERIOD / 2, vdd),
                        (moment + PFD_PERIOD / 2 + EDGE, 0.0)]
     bits = " ".join("high" if code >> bit & 1 else "low" for bit in range(3))
-    stop = PFD_START + len(shifts) * PFD_PERIOD
+    stop = PFD_START + (len(errors) + 0.6) * PFD_PERIOD
     return f"""
 vvdd vdd 0 {vdd}
 von on_src 0 {vdd}
@@ -499,6 +735,10 @@ ccmp_hi cmp_hi 0 5f
 ccmp_lo cmp_lo 0 5f
 vlow low 0 0
 vhigh high 0 {vdd}
+ven en_src 0 pwl({pwl_text(enable)})
+ren en_src en 1k
+vforce force_src 0 pwl({pwl_text(force)})
+rforce force_src force_dn 1k
 
 * TAPS
 vobs0 obs0_src 0 pwl({pwl_text(obs0)})
@@ -513,12 +753,12 @@ cobs8 obs8 0 10f
 * PFD AND PUMP
 * The pump's own MIM capacitor integrates the charge of each cycle. A sense source would need picosecond steps to
 * integrate the current spikes of each pulse right.
-xpfd vdd 0 obs0 obs8 obs4 high low low up upb dn dnb pfd
+xpfd vdd 0 obs0 obs8 obs4 en low force_dn up upb dn dnb pfd
 xlock vdd 0 nbias up upb dn dnb {bits} low vmid ctrl cpump
-vhold hold 0 1.0
+vhold hold 0 {level:.5f}
 rhold hold ctrl 1g
 iac 0 ctrl dc 0 ac 1
-.ic v(ctrl)=1.0
+.ic v(ctrl)={level:.5f}
 
 .control
 op
@@ -537,21 +777,27 @@ echo "points = $&points"
 
 
 def read_pfd(table, capacitance):
-    """The PFD's effective current (charge of one cycle per second of offset) and the offset of zero charge.
-
-    The charge is read from vctrl between the middles of cycles, where no pulse is under way, over the last two
-    cycles of each offset. The PFD keeps nothing from one cycle to the next.
-    """
+    """The law from the late side, (error, charge) of the last cycle of each level of the first pass, its zero, the
+    slope through the zero of the mean of both passes, and the charge of the kick (negative). Charges are read from
+    vctrl between the middles of cycles, where no pulse is under way."""
     time = measure.column(table, "time")
     points = list(zip(time, measure.column(table, "v(ctrl)")))
-    charges = []
-    for first in (0, PFD_CYCLES):
+
+    def charge(first, last):
         early = PFD_START + (first + 0.5) * PFD_PERIOD
-        late = PFD_START + (first + 2.5) * PFD_PERIOD
-        charges.append(capacitance * (fit.interpolate(points, late) - fit.interpolate(points, early)) / 2)
-    low, high = charges
-    return {"current": (high - low) / (2 * PFD_SHIFT),
-            "offset": fit.zero_crossing(-PFD_SHIFT, low, PFD_SHIFT, high)}
+        late = PFD_START + (last + 0.5) * PFD_PERIOD
+        return capacitance * (fit.interpolate(points, late) - fit.interpolate(points, early))
+
+    passes = {}
+    for index, error in enumerate(pfd_levels()):
+        cycle = 1 + index * PFD_HOLD + PFD_HOLD - 1
+        passes.setdefault(error, []).append(charge(cycle, cycle + 1))
+    law, offset, _ = fit.charge_law([(error, charges[0]) for error, charges in passes.items()])
+    _, _, current = fit.charge_law([(error, sum(charges) / len(charges)) for error, charges in passes.items()])
+    kick = charge(pfd_kick_cycle(), pfd_kick_cycle() + 2)
+    if not kick < 0:
+        raise MeasureError(f"the kick moved vctrl up by {kick / capacitance * 1e3:.1f} mV")
+    return {"law": law, "offset": offset, "current": current, "kick": kick}
 
 
 # AFLC AND LOCK SAMPLER
@@ -749,11 +995,23 @@ def read_reset(table):
     return fit.first_order_time(time, measure.column(table, "v(vctrl)"), vmid)
 
 
-def edge_point(table, period):
-    """vctrl and delay where the line's delay is EDGE_DELAY periods, or the slowest end of its table."""
+def lock_voltage(table, period):
+    """vctrl where the tuning table gives one period, or the nearer end of the table."""
+    voltage = fit.voltage_for_delay(table, period)
+    if voltage is None:
+        voltage = table[0][0] if table[0][1] < period else table[-1][0]
+    return voltage
+
+
+def edge_point(table, period, floor):
+    """vctrl and delay where the line's delay is EDGE_DELAY periods.
+
+    A line whose table never reaches EDGE_DELAY periods is held at floor (V_lo) and not at 0 V, because the fully
+    starved line can lose every edge at any period.
+    """
     voltage = fit.voltage_for_delay(table, EDGE_DELAY * period)
     if voltage is None:
-        voltage = table[0][0] if table[0][1] < EDGE_DELAY * period else table[-1][0]
+        voltage = floor if table[0][1] < EDGE_DELAY * period else table[-1][0]
     return voltage, fit.interpolate(table, voltage)
 
 
@@ -777,8 +1035,6 @@ def measure_all(corner):
              ("pump", "pump current by code", pump_body(vdd),
               [f"pump_{side}_{code}" for side in ("up", "dn") for code in PUMP_CODES] + ["pump_vmid_0", "points"]),
              ("sampler", "lock window, late flags, kick", sampler_body(vdd), ["points"])]
-    first += [(f"pfd_code{code}", f"pfd charge, code {code}", pfd_body(vdd, code), ["c_pump", "points"])
-              for code in PFD_CODES]
     results = dict(zip([job[0] for job in first], account(run(corner, first))))
 
     found = {"vreg_set": results["regulator_set"].figures["vreg_set"],
@@ -789,21 +1045,30 @@ def measure_all(corner):
     found["reset_tau"] = read_reset(measure.read_table(results["node"].log.parent / "reset.txt"))
     found.update(read_pump(measure.read_table(results["pump"].log.parent / "wave.txt"), results["pump"].figures))
     found.update(read_sampler(measure.read_table(results["sampler"].log.parent / "wave.txt"), vdd))
-    found["pfd"] = {code: read_pfd(measure.read_table(results[f"pfd_code{code}"].log.parent / "wave.txt"),
-                                   results[f"pfd_code{code}"].figures["c_pump"]) for code in PFD_CODES}
+    found["pfd"] = {}
 
     lines = [(f"line_{line}", f"tuning, {line} line", line_body(vdd, line, found["vreg_set"]), ["points"])
              for line in LINES]
     for line, result in zip(LINES, account(run(corner, lines))):
         found[line] = read_line(measure.read_table(result.log.parent / "wave.txt"), line, vdd)
 
-    second, holds = [], {}
+    second, holds, locks = [], {}, {}
     for line in LINES:
-        holds[line] = edge_point(found[line]["table"], 1 / LINES[line]["frequency"])
+        fit.check_table(found[line]["table"], line)
+        locks[line] = lock_voltage(found[line]["table"], 1 / LINES[line]["frequency"])
+    second += [(f"pfd_code{code}", f"pfd charge, code {code}", pfd_body(vdd, code, locks[SKEW_LINE]),
+                ["c_pump", "points"]) for code in PFD_CODES]
+    second.append(("skew", "observer skew", skew_body(vdd, locks[SKEW_LINE], found["vreg_set"]), ["points"]))
+    for line in LINES:
+        second.append((f"lock_{line}", f"lock point and lag, {line} line",
+                       lock_body(vdd, line, locks[line], found[line]["table"], found[f"c_loop_{line}"],
+                                 found["vreg_set"]), ["points"]))
+    for line in LINES:
         found[line]["edge_loss"] = {}
         for duty in DUTIES:
+            holds[line, duty] = edge_point(found[line]["table"], 1 / LINES[line]["frequency"], found["lo_trip"])
             second.append((f"edges_{line}_{round(100 * duty)}", f"edge loss, {line} line, {duty:.2f} duty",
-                           edge_body(vdd, line, *holds[line], duty, found["vreg_set"]), ["points"]))
+                           edge_body(vdd, line, *holds[line, duty], duty, found["vreg_set"]), ["points"]))
     vmid = found["vmid"]
     steps = {
         "switch_to_slow": (fit.interpolate(sorted(found["fast"]["currents"].items()), found["lo_trip"]),
@@ -814,42 +1079,79 @@ def measure_all(corner):
     steps.update({f"resume_{line}": (found[line]["current_idle"], found[line]["current_vmid"]) for line in LINES})
     second += [(f"regulator_{name}", f"regulator step, {name}", regulator_body(vdd, *load), ["points"])
                for name, load in steps.items()]
+    dead = []
     for name, result in zip([job[0] for job in second], account(run(corner, second))):
         table = measure.read_table(result.log.parent / "wave.txt")
-        if name.startswith("edges_"):
+        if name == "skew":
+            found["skew"] = read_skew(table, vdd)
+        elif name.startswith("pfd_code"):
+            found["pfd"][int(name[len("pfd_code"):])] = read_pfd(table, result.figures["c_pump"])
+        elif name.startswith("lock_"):
+            line = name.split("_")[1]
+            found[line]["lock"] = read_lock(table, line, locks[line], found[line]["table"], found[f"c_loop_{line}"],
+                                            vdd)
+            found[line]["lock"]["voltage"] = locks[line]
+        elif name.startswith("edges_"):
             _, line, percent = name.split("_")
             duty = int(percent) / 100
-            found[line]["edge_loss"][duty] = read_edges(table, holds[line][1], duty, vdd)
+            try:
+                found[line]["edge_loss"][duty] = read_edges(table, holds[line, duty][1], duty, vdd)
+            except MeasureError as error:
+                print(f"note: the {line} line carried no chirp at {holds[line, duty][0]:.3f} V, {duty:.2f} duty "
+                      f"({error}); its edge loss is taken at the lock point")
+                dead.append((line, duty))
         else:
             found[name] = read_regulator(table)
+
+    # A line dead at its hold point is measured again where it locks at its band end.
+    third = []
+    for line, duty in dead:
+        holds[line, duty] = (locks[line], fit.interpolate(found[line]["table"], locks[line]))
+        body = edge_body(vdd, line, *holds[line, duty], duty, found["vreg_set"])
+        third.append((f"edges_{line}_{round(100 * duty)}_lock",
+                      f"edge loss at the lock point, {line} line, {duty:.2f} duty", body, ["points"]))
+    for (line, duty), result in zip(dead, account(run(corner, third))):
+        table = measure.read_table(result.log.parent / "wave.txt")
+        found[line]["edge_loss"][duty] = read_edges(table, holds[line, duty][1], duty, vdd)
     found["edge_holds"] = holds
+    found["pfd_vctrl"] = locks[SKEW_LINE]
+    found["edge_dead"] = dead
     found["regulator_loads"] = steps
     return found, cost
+
+
+def anchored_table(measured):
+    """The tuning table scaled to pass through the delay settled at the lock point in the core's environment."""
+    table, lock = measured["table"], measured["lock"]
+    scale = lock["delay"] / fit.interpolate(table, lock["voltage"])
+    return [(voltage, scale * delay) for voltage, delay in table]
 
 
 def fit_params(found):
     """The model parameters of the interface, and the PFD's effective current and offset by code."""
     params = {}
     for line in LINES:
-        table = found[line]["table"]
+        table = anchored_table(found[line])
         fit.check_table(table, line)
         params[f"tune_{line}_n"] = len(table)
         for index, (voltage, delay) in enumerate(table):
             params[f"tune_{line}_v{index}"] = voltage
             params[f"tune_{line}_d{index}"] = delay
-        params[f"lag_{line}"] = found[line]["lag"]
+        lock = found[line]["lock"]
+        params[f"lag_{line}"] = lock["lag_short"] + lock["lag_long"]
+        params[f"lag_{line}_short"] = lock["lag_short"]
+        params[f"lag_{line}_read"] = lock["read"]
         for duty in DUTIES:
             ratio, _ = found[line]["edge_loss"][duty]
             params[f"edge_loss_{line}_{round(100 * duty)}"] = ratio
-        params[f"vreg_gain_{line}"] = found[line]["vreg_gain"]
+        params[f"vreg_gain_{line}"] = found[line]["lock"]["vreg_gain"]
+    params["observer_skew"] = found["skew"]
     for code in range(8):
         params[f"pump_up_{code}"] = found[f"pump_up_{code}"]
         params[f"pump_dn_{code}"] = found[f"pump_dn_{code}"]
     params["pump_top"] = found["pump_top"]
     params["pump_bottom"] = found["pump_bottom"]
-    params["c_loop"] = (found["c_loop_fast"] + found["c_loop_slow"]) / 2
-    measured = sorted(found["pfd"].items())
-    params["phase_offset"] = found["pfd"][0]["offset"]
+    params["c_loop"] = (found["fast"]["lock"]["capacitance"] + found["slow"]["lock"]["capacitance"]) / 2
     params["v_lo"] = found["lo_trip"]
     params["v_hi"] = found["hi_trip"]
     params["v_hyst"] = ((found["hi_trip"] - found["hi_release"]) + (found["lo_release"] - found["lo_trip"])) / 2
@@ -859,11 +1161,36 @@ def fit_params(found):
     params["late7_ratio"] = found["late7_ratio"]
     params["late3_ratio"] = found["late3_ratio"]
     params["kick_watchdog"] = found["watchdog_width"] / SAMPLER_PERIOD
+    params["kick_short"] = SAMPLER_PERIOD * 7 / 8 - found["kick_width"]
+    for code in range(8):
+        params[f"kick_loss_{code}"] = fit.interpolate(
+            [(found[f"pump_dn_{key}"], KICK_WIDTH + value["kick"] / found[f"pump_dn_{key}"])
+             for key, value in sorted(found["pfd"].items())], found[f"pump_dn_{code}"])
     params["reg_switch_dip"], switch_tau = fit.largest_dip(
         [found["regulator_switch_to_slow"], found["regulator_switch_to_fast"]])
     params["reg_resume_dip"], resume_tau = fit.largest_dip([found[f"regulator_resume_{line}"] for line in LINES])
     params["reg_tau"] = max(switch_tau, resume_tau)
+    # The charge law is kept against the error the PFD sees, the observer skew added to CLK8 - CLK0 - T. Its offset
+    # in the file is CLK8 - CLK0 - T.
+    errors = [error for error, _ in found["pfd"][PFD_CODES[0]]["law"]]
+    params["pfd_n"] = len(errors)
+    for index, error in enumerate(errors):
+        params[f"pfd_e{index}"] = error
+
+    def dc_current(code):
+        return (params[f"pump_up_{code}"] + params[f"pump_dn_{code}"]) / 2
+
     for code in range(8):
-        params[f"pfd_current_{code}"] = fit.interpolate([(key, value["current"]) for key, value in measured], code)
-        params[f"pfd_offset_{code}"] = fit.interpolate([(key, value["offset"]) for key, value in measured], code)
+        law = [(error, fit.interpolate([(dc_current(key), dict(value["law"])[error])
+                                        for key, value in sorted(found["pfd"].items())], dc_current(code)))
+               for error in errors]
+        for index, (_, charge) in enumerate(law):
+            params[f"pfd_q_{code}_{index}"] = charge
+        # The zero of an interpolated law can fall on a flat stretch that neither measured law has there, so the
+        # current through the zero is interpolated on the DC current between the measured codes.
+        _, offset, _ = fit.charge_law(law)
+        params[f"pfd_current_{code}"] = fit.interpolate(
+            [(dc_current(key), value["current"]) for key, value in sorted(found["pfd"].items())], dc_current(code))
+        params[f"pfd_offset_{code}"] = offset - params["observer_skew"]
+    params["phase_offset"] = params["pfd_offset_0"]
     return params

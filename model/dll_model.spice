@@ -1,7 +1,9 @@
 * Phase-domain loop of snetapclock, one reference cycle at a time.
 * Delays are carried on nodes in nanoseconds (1 V = 1 ns). The deck that includes this file sets the fitted
-* parameters, the run's period, duty, dll_ctrl's outputs as digital nodes (sel_fast code2 code1 code0 vctrl_rst
-* aflc_en kick flag_clr), and the functions tune_fast(v) and tune_slow(v) from the tuning tables.
+* parameters, the run's period, duty, the time reset_from at which vctrl_rst starts to act, dll_ctrl's outputs as
+* digital nodes (sel_fast code2 code1 code0 vctrl_rst aflc_en kick flag_clr), the functions tune_fast(v) and
+* tune_slow(v) from the tuning tables, and pfd_charge(c, e), the PFD's charge of one cycle in fC at code c for an
+* error of e ps at its inputs.
 
 .param ns = 1e-9
 .param steep = 12
@@ -14,12 +16,11 @@
 .func under_of(x) {sample(2, x)*sample(3, x)*sample(4, x)*sample(6, x)}
 
 * PUMP BY CODE
-* A long pulse (forcing, kick) delivers the DC current. The PFD's short pulses deliver pfd_current per second of
-* error, about twice the DC current, and settle at pfd_offset, both measured on the PFD and pump together.
+* A long pulse (forcing, kick) delivers the DC current. The PFD's short pulses follow the charge law measured on the
+* PFD and pump together, against the error at the PFD's inputs (the observer taps).
 .func i_up(c) {pwl(c, 0,pump_up_0, 1,pump_up_1, 2,pump_up_2, 3,pump_up_3, 4,pump_up_4, 5,pump_up_5, 6,pump_up_6, 7,pump_up_7)}
 .func i_dn(c) {pwl(c, 0,pump_dn_0, 1,pump_dn_1, 2,pump_dn_2, 3,pump_dn_3, 4,pump_dn_4, 5,pump_dn_5, 6,pump_dn_6, 7,pump_dn_7)}
-.func pfd_current(c) {pwl(c, 0,pfd_current_0, 1,pfd_current_1, 2,pfd_current_2, 3,pfd_current_3, 4,pfd_current_4, 5,pfd_current_5, 6,pfd_current_6, 7,pfd_current_7)}
-.func pfd_offset(c) {pwl(c, 0,pfd_offset_0, 1,pfd_offset_1, 2,pfd_offset_2, 3,pfd_offset_3, 4,pfd_offset_4, 5,pfd_offset_5, 6,pfd_offset_6, 7,pfd_offset_7)}
+.func kick_loss(c) {pwl(c, 0,kick_loss_0, 1,kick_loss_1, 2,kick_loss_2, 3,kick_loss_3, 4,kick_loss_4, 5,kick_loss_5, 6,kick_loss_6, 7,kick_loss_7)}
 .func up_room(v) {max(0, min(1, (pump_top - v)/5m))}
 .func dn_room(v) {max(0, min(1, (v - pump_bottom)/5m))}
 
@@ -41,9 +42,12 @@ acontrols [sel_fast code2 code1 code0 vctrl_rst aflc_en] [sel code2_a code1_a co
 bcode code 0 v = 4*v(code2_a) + 2*v(code1_a) + v(code0_a)
 
 * LINE
-* D_ss = tune_L(vctrl) + vreg_gain_L * dvreg, and D follows D_ss with the lag of the selected line.
+* D_ss = tune_L(vctrl) + vreg_gain_L * dvreg. D follows D_ss through two lags in series, the short one first, which
+* add up to lag_L.
 bdss dss 0 v = pick(v(sel), tune_fast(v(vctrl)), tune_slow(v(vctrl))) + pick(v(sel), vreg_gain_fast, vreg_gain_slow)/ns*v(dvreg)
-bdelay 0 d i = 1n*(v(dss) - v(d))/pick(v(sel), lag_fast, lag_slow)
+bfirst 0 d_first i = 1n*(v(dss) - v(d_first))/pick(v(sel), lag_fast_short, lag_slow_short)
+cfirst d_first 0 1n
+bdelay 0 d i = 1n*(v(d_first) - v(d))/pick(v(sel), lag_fast - lag_fast_short, lag_slow - lag_slow_short)
 cdelay d 0 1n
 
 * EDGES
@@ -71,8 +75,9 @@ azero zero tie_low
 
 * KICK ONE-SHOT
 * A request starts one DN pulse in the next carried cycle, and the PFD stays off during that cycle and the one
-* after. The charge of the pulse, I_dn * min(T - D/8, watchdog * T), is delivered during the low phase of ref in the
-* kicked cycle: the digital edges lag the smooth ref by up to a time step, and the low phase stays inside the cycle.
+* after. The pulse is min(T - D/8 - kick_short, watchdog * T) long, and the pump loses kick_loss of it while its
+* DN branch starts. The charge is delivered during the low phase of ref in the kicked cycle: the digital edges lag
+* the smooth ref by up to a time step, and the low phase stays inside the cycle.
 akick1 kick ref_d zero zero kick1 kick1_b flop
 akick2 kick1 ref_d zero zero kick2 kick2_b flop
 akick3 kick2 ref_d zero zero kick3 kick3_b flop
@@ -80,19 +85,23 @@ akicked [kick1 kick2_b] kicked gate
 aafter [kick2 kick3_b] kick_after gate
 astate [kick kicked kick_after upper under live]
 + [kick_a kicked_a kick_after_a upper_a under_a live_d] level_out
-bkick_width kick_width 0 v = v(live_d)*min(1 - v(d)/(8*period_ns), kick_watchdog) + (1 - v(live_d))*kick_watchdog
+bkick_width kick_width 0 v = max(0, v(live_d)*min(1 - v(d)/(8*period_ns) - kick_short/period, kick_watchdog)
++ + (1 - v(live_d))*kick_watchdog - kick_loss(v(code))/period)
 
 * PUMP AND LOOP CAPACITOR
 * All currents are into vctrl. Nothing but the reset moves vctrl while aflc_en is low.
 bpd_en pd_en 0 v = v(en_a)*v(live_d)*(1 - v(upper_a))*(1 - v(under_a))*(1 - v(kick_a))*(1 - v(kicked_a))*(1 - v(kick_after_a))
-berror error 0 v = (v(d) - period_ns)*ns - pfd_offset(v(code))
-bpfd 0 vctrl i = (1 - v(rst_a))*v(pd_en)*v(ref)/ref_area*pfd_current(v(code))
-+ *(up_room(v(vctrl))*max(v(error), 0) - dn_room(v(vctrl))*max(-v(error), 0))
+berror error_ps 0 v = (v(d) - period_ns)*1000 + observer_skew*1e12
+bcharge charge_fc 0 v = pfd_charge(v(code), v(error_ps))
+bpfd 0 vctrl i = (1 - v(rst_a))*v(pd_en)*v(ref)/ref_area*1e-15
++ *(up_room(v(vctrl))*max(v(charge_fc), 0) + dn_room(v(vctrl))*min(v(charge_fc), 0))
 bforce 0 vctrl i = (1 - v(rst_a))*v(en_a)*v(live_d)*v(ref)
 + *(v(upper_a)*i_up(v(code))*up_room(v(vctrl)) - v(under_a)*i_dn(v(code))*dn_room(v(vctrl)))
 bkick 0 vctrl i = -(1 - v(rst_a))*v(en_a)*v(kicked_a)*i_dn(v(code))*dn_room(v(vctrl))*v(kick_width)
 + *period*(1 - v(ref))/(period - ref_area)
-breset 0 vctrl i = v(rst_a)*c_loop*(vmid - v(vctrl))/reset_tau
+* A warm run ignores vctrl_rst until its warm-start bit is taken, because the logic holds vctrl_rst through its own
+* reset and would otherwise wipe the start voltage.
+breset 0 vctrl i = v(rst_a)*(time >= reset_from)*c_loop*(vmid - v(vctrl))/reset_tau
 cloop vctrl 0 {c_loop}
 
 * COMPARATORS

@@ -1,3 +1,4 @@
+import cmath
 import math
 import re
 import sys
@@ -60,17 +61,23 @@ def check_table(table, name):
 def paired_delays(clk0, clk8, start, end, guess, acceptance=0.45):
     """(launch, CLK8 - CLK0) of each edge launched in [start, end) that reaches CLK8 before end.
 
-    Each CLK0 edge is paired with the CLK8 edge nearest to its launch plus the last delay found (guess at first),
-    within acceptance times the spacing of CLK0 edges. An edge with no partner there is left out.
+    Each CLK0 edge is paired with the CLK8 edge nearest to its launch plus the last delay found, within acceptance
+    times the spacing of CLK0 edges. guess, a delay or a function of the launch time, is used for the first edge and
+    after an edge with no partner, which is left out: a line that has lost edges for a while must not be paired
+    with the edge of the next launch when it resumes.
     """
+    expect = guess if callable(guess) else (lambda launch: guess)
     launches = [moment for moment in clk0 if start <= moment < end]
-    found, delay = [], guess
+    found, delay = [], None
     for index, launch in enumerate(launches):
+        if delay is None:
+            delay = expect(launch)
         spacing = launches[index + 1] - launch if index + 1 < len(launches) else (
-            launch - launches[index - 1] if index else guess)
+            launch - launches[index - 1] if index else delay)
         expected = launch + delay
         nearest = min(clk8, key=lambda moment: abs(moment - expected), default=None)
         if nearest is None or abs(nearest - expected) > acceptance * spacing or nearest >= end:
+            delay = None
             continue
         delay = nearest - launch
         found.append((launch, delay))
@@ -185,6 +192,97 @@ def ramp_lag(down, up, voltage, rate):
     return (v_up - v_down) / 2 / rate
 
 
+def cascade_step(moment, short, long):
+    """Unit step response of two first-order lags in series, at a time after the step."""
+    if moment <= 0:
+        return 0.0
+    if abs(long - short) < 1e-3 * long:
+        return 1 - (1 + moment / long) * math.exp(-moment / long)
+    return 1 - (long * math.exp(-moment / long) - short * math.exp(-moment / short)) / (long - short)
+
+
+CASCADE_SHORT = [10e-12 * 1.3 ** index for index in range(21)]
+CASCADE_LONG = [100e-12 * 1.2 ** index for index in range(29)]
+CASCADE_STEP = 10e-12
+
+
+def sampled(drive, first, last):
+    """Levels of a drive of (time, level) points every CASCADE_STEP from first to last, taken mid-step."""
+    levels, index, moment = [], 0, first
+    while moment <= last:
+        middle = moment + CASCADE_STEP / 2
+        while index + 1 < len(drive) and drive[index + 1][0] < middle:
+            index += 1
+        if middle <= drive[0][0] or index + 1 >= len(drive):
+            levels.append(drive[0][1] if middle <= drive[0][0] else drive[-1][1])
+        else:
+            (t1, v1), (t2, v2) = drive[index], drive[index + 1]
+            levels.append(v1 + (middle - t1) * (v2 - v1) / (t2 - t1))
+        moment += CASCADE_STEP
+    return levels
+
+
+def cascade_drive(levels, first, moments, short, long):
+    """Response of two lags in series to a drive sampled every CASCADE_STEP from first, at each of the moments.
+
+    The lags start settled at the first level, which also holds before first.
+    """
+    decay_short, decay_long = math.exp(-CASCADE_STEP / short), math.exp(-CASCADE_STEP / long)
+    inner = outer = levels[0]
+    trace = [outer]
+    for level in levels:
+        inner = level + (inner - level) * decay_short
+        outer = inner + (outer - inner) * decay_long
+        trace.append(outer)
+    return [trace[max(0, min(len(trace) - 1, int((moment - first) / CASCADE_STEP)))] for moment in moments]
+
+
+READ_FRACTIONS = (0.0, 0.25, 0.5, 0.75, 1.0)
+
+
+def cascade_lag(edges, drive, before):
+    """Two lags in series (short, long), the settled delay after a change of vctrl, and the point of an edge's flight
+    at which it reads the line, from (launch, delay) of the edges around the change, the change as (time, level)
+    points rising from 0 to 1, and the delay settled before it.
+
+    An edge's delay is the line's delay at its launch plus a fraction of its flight, READ_FRACTIONS being tried.
+    Each pair of lags is scanned on log grids, and the settled delay comes from least squares at each pair.
+    """
+    start = next((moment for moment, level in drive if level > 0), None)
+    if start is None or drive[0][1] != 0:
+        raise MeasureError("the lag fit needs a drive that rises from 0")
+    if sum(1 for launch, _ in edges if launch > start) < 6:
+        raise MeasureError("the lag fit needs six edges after the step")
+    first = drive[0][0]
+    levels = sampled(drive, first, max(launch + delay for launch, delay in edges))
+
+    def trial(short, long, fraction):
+        moments = [(launch + fraction * delay, delay - before) for launch, delay in edges]
+        basis = cascade_drive(levels, first, [moment for moment, _ in moments], short, long)
+        norm = sum(value * value for value in basis)
+        if norm <= 0:
+            return None
+        size = sum(value * change for value, (_, change) in zip(basis, moments)) / norm
+        return sum((size * value - change) ** 2 for value, (_, change) in zip(basis, moments)), short, long, \
+            before + size, fraction
+
+    # A coarse scan, then a finer one around its best pair of lags at each reading point.
+    found = [trial(short, long, fraction) for fraction in READ_FRACTIONS
+             for short in CASCADE_SHORT for long in CASCADE_LONG if long >= short]
+    found = [result for result in found if result is not None]
+    if not found:
+        raise MeasureError("the lag fit found no step")
+    for fraction in READ_FRACTIONS:
+        _, short, long, _, _ = min((result for result in found if result[4] == fraction), key=lambda result: result[0])
+        found += [result for result in (trial(short * 1.3 ** (index / 4), long * 1.2 ** (other / 4), fraction)
+                                         for index in range(-4, 5) for other in range(-4, 5)
+                                         if long * 1.2 ** (other / 4) >= short * 1.3 ** (index / 4)) if result]
+    best = min(found, key=lambda result: result[0])
+    if best[3] == before:
+        raise MeasureError("the lag fit found no step")
+    return best[1:]
+
+
 def voltage_time(points, voltage, begin, end):
     """First time in [begin, end] at which a (time, value) waveform passes voltage, or None."""
     for (t1, v1), (t2, v2) in zip(points, points[1:]):
@@ -228,6 +326,24 @@ def dip_and_recovery(time, value, step_at):
     return dip, recovered - step_at
 
 
+def charge_law(levels):
+    """Charge of one cycle against the phase error, from (error, charge) levels: sorted by error, with the error
+    of zero charge and the slope of the segment that holds it.
+
+    The charge must run from negative at the earliest error to positive at the latest. A law that crosses zero
+    more than once settles the loop at the rising crossing nearest to zero error, which is the one returned.
+    """
+    law = sorted(levels)
+    if len(law) < 4 or len({error for error, _ in law}) != len(law):
+        raise MeasureError(f"the charge law needs four distinct errors, has {len(law)} levels")
+    if not law[0][1] < 0 < law[-1][1]:
+        raise MeasureError("the PFD charge does not run from DN at the earliest error to UP at the latest")
+    crossings = [(zero_crossing(e1, q1, e2, q2), (q2 - q1) / (e2 - e1))
+                 for (e1, q1), (e2, q2) in zip(law, law[1:]) if q1 < 0 <= q2]
+    offset, current = min(crossings, key=lambda crossing: abs(crossing[0]))
+    return law, offset, current
+
+
 def zero_crossing(x1, y1, x2, y2):
     """x where the line through two points crosses zero."""
     if y1 == y2:
@@ -250,10 +366,16 @@ def loop_gain(kdl, current, capacitance):
 
 
 def ref_over_pole(gain):
-    """f_ref / f_pole = -2 pi / ln(1 - a), for 0 < a < 1."""
-    if not 0 < gain < 1:
-        raise MeasureError(f"loop gain {gain:.3f} gives no first-order pole")
-    return -2 * math.pi / math.log(1 - gain)
+    """f_ref / f_pole = 2 pi / |ln(1 - a)| of the sampled loop's pole z = 1 - a.
+
+    For 0 < a < 1 this is -2 pi / ln(1 - a). Above a = 1 the pole sits on the negative real axis and the error
+    changes sign every cycle, so the pole lies at half the reference or beyond and the ratio is 2 at most.
+    """
+    if not gain > 0:
+        raise MeasureError(f"loop gain {gain:.3f} gives no pole: the loop does not pull toward lock")
+    if gain == 1:
+        return 0.0
+    return 2 * math.pi / abs(cmath.log(1 - gain))
 
 
 # PARAMETER FILE
@@ -267,10 +389,17 @@ def parameter_names(params):
             names += [f"tune_{line}_v{index}", f"tune_{line}_d{index}"]
     for line in LINES:
         names += [f"lag_{line}", f"edge_loss_{line}_45", f"edge_loss_{line}_55", f"vreg_gain_{line}"]
+    names += [f"lag_{line}_short" for line in LINES] + [f"lag_{line}_read" for line in LINES] + ["observer_skew"]
     names += [f"pump_up_{code}" for code in CODES] + [f"pump_dn_{code}" for code in CODES]
     names += ["pump_top", "pump_bottom", "c_loop", "phase_offset", "v_lo", "v_hi", "v_hyst", "vmid", "reset_tau",
-              "window", "late7_ratio", "late3_ratio", "kick_watchdog", "reg_switch_dip", "reg_resume_dip", "reg_tau"]
+              "window", "late7_ratio", "late3_ratio", "kick_watchdog", "reg_switch_dip", "reg_resume_dip", "reg_tau",
+              "kick_short"]
+    names += [f"kick_loss_{code}" for code in CODES]
     names += [f"pfd_current_{code}" for code in CODES] + [f"pfd_offset_{code}" for code in CODES]
+    if "pfd_n" in params:
+        count = int(params["pfd_n"])
+        names += ["pfd_n"] + [f"pfd_e{index}" for index in range(count)]
+        names += [f"pfd_q_{code}_{index}" for code in CODES for index in range(count)]
     return names
 
 
@@ -302,9 +431,9 @@ def read_params(path):
             params[match.group(1)] = float(match.group(2))
         except ValueError:
             raise MeasureError(f"{path}:{number}: '{match.group(2)}' is not a number") from None
-    for line in LINES:
-        if f"tune_{line}_n" not in params:
-            raise MeasureError(f"{path}: no tune_{line}_n")
+    for name in [f"tune_{line}_n" for line in LINES] + ["pfd_n"]:
+        if name not in params:
+            raise MeasureError(f"{path}: no {name}")
     missing = [name for name in parameter_names(params) if name not in params]
     if missing:
         raise MeasureError(f"{path}: missing {', '.join(missing)}")
@@ -316,9 +445,15 @@ def tuning_table(params, line):
     return [(params[f"tune_{line}_v{index}"], params[f"tune_{line}_d{index}"]) for index in range(count)]
 
 
+def charge_table(params, code):
+    """(error at the PFD, charge of one cycle) of the PFD and pump at a code, from a parameter file."""
+    count = int(params["pfd_n"])
+    return [(params[f"pfd_e{index}"], params[f"pfd_q_{code}_{index}"]) for index in range(count)]
+
+
 def pump_end(points, nominal, vmid, side):
     """vctrl where a pump current first falls to half of nominal, going up from VMID ('top') or down from it
-    ('bottom'), from (vctrl, current) points."""
+    ('bottom'), from (vctrl, current) points, or the end of the points when it never does."""
     half = nominal / 2
     if side == "top":
         path = sorted(point for point in points if point[0] >= vmid)
@@ -331,7 +466,7 @@ def pump_end(points, nominal, vmid, side):
     for (v1, i1), (v2, i2) in zip(path, path[1:]):
         if i2 < half <= i1:
             return v1 + (half - i1) * (v2 - v1) / (i2 - i1)
-    raise MeasureError(f"the pump current never falls to half on the ramp ({side})")
+    return path[-1][0]
 
 
 def branch_currents(measured):

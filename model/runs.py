@@ -47,8 +47,10 @@ class Run:
     stop: float = 5e-6
     code: int = 0
     kick_at: float = None
+    enable_at: float = 0.0
     waves: bool = False
     state_from: float = 0.0
+    reset_from: float = 0.0
     figures: dict = field(default_factory=dict)
 
 
@@ -93,6 +95,24 @@ def tuning_function(params, line):
     return (f".func tune_{line}(v) {{pwl(max({table[0][0]:.6g}, min({table[-1][0]:.6g}, v)), {points})}}")
 
 
+def charge_functions(params):
+    """pfd_charge(c, e) in fC for an error of e ps, as literal pwl tables by code, which ngspice needs.
+
+    Beyond the measured errors the charge grows at the DC current of the side that is on.
+    """
+    lines = []
+    for code in fit.CODES:
+        law = fit.charge_table(params, code)
+        first, last = law[0][0] * 1e12, law[-1][0] * 1e12
+        points = ", ".join(f"{error * 1e12:.6g},{charge * 1e15:.6g}" for error, charge in law)
+        lines.append(f".func pfd_q{code}(e) {{pwl(max({first:.6g}, min({last:.6g}, e)), {points})"
+                     f" + max(0, e - {last:.6g})*{params[f'pump_up_{code}'] * 1e3:.6g}"
+                     f" - max(0, {first:.6g} - e)*{params[f'pump_dn_{code}'] * 1e3:.6g}}}")
+    terms = " + ".join(f"max(0, 1 - abs(c - {code}))*pfd_q{code}(e)" for code in fit.CODES)
+    lines.append(f".func pfd_charge(c, e) {{{terms}}}")
+    return "\n".join(lines)
+
+
 def ref_area(period, duty, steps=4000):
     """Integral over one cycle of the model's smooth reference level, for the PFD's charge of each cycle."""
     total = 0.0
@@ -105,19 +125,24 @@ def ref_area(period, duty, steps=4000):
 
 
 def register_file(run, clock_edges):
-    """d_source vectors: reset for two logic ticks, then the regulator wait and the control register.
+    """d_source vectors: reset for two logic ticks, then the control register with enable clear, the regulator wait
+    and the control register with enable set.
 
-    Each write is set up at a falling edge of clk_div and taken at the rising edge after it.
+    Each write is set up at a falling edge of clk_div and taken at the rising edge after it. The sequencer leaves OFF
+    on its own as soon as reset ends and takes the forced line only on leaving OFF, so the first write stops it and
+    the last one starts it again with the run's bits.
     """
     control = ENABLE | CALIBRATE
     if run.warm:
         control |= WARM_START
     if run.forced:
         control |= FORCE_LINE | (FAST_LINE if run.line == "fast" else 0)
-    writes = [(REGULATOR_WAIT, SHORT_WAIT), (CONTROL, control)]
+    writes = [(CONTROL, control & ~ENABLE), (REGULATOR_WAIT, SHORT_WAIT), (CONTROL, control)]
     rows = [(0.0, 0, 0, 0, 0), (clock_edges(2) - 4 * run.period, 1, 0, 0, 0)]
     # The logic leaves reset two ticks after rst_n through its synchroniser.
     tick = 5
+    # vctrl_rst follows the warm-start bit from the tick after the first write is taken.
+    run.reset_from = clock_edges(tick + 2)
     for address, value in writes:
         rows.append((clock_edges(tick) + 4 * run.period, 1, 1, address, value))
         tick += 1
@@ -132,14 +157,17 @@ def register_file(run, clock_edges):
 
 
 def held_file(run):
-    """d_source vectors of held controls: the line, the code, aflc_en, and the kick request for eight cycles."""
-    def row(moment, kick):
-        bits = [int(run.line == "fast")] + [run.code >> bit & 1 for bit in (2, 1, 0)] + [0, 1, kick, 0]
+    """d_source vectors of held controls: the line, the code, aflc_en from enable_at, and the kick request for
+    eight cycles."""
+    def row(moment):
+        enable = int(moment >= run.enable_at)
+        kick = int(run.kick_at is not None and run.kick_at <= moment < run.kick_at + 8 * run.period)
+        bits = [int(run.line == "fast")] + [run.code >> bit & 1 for bit in (2, 1, 0)] + [0, enable, kick, 0]
         return f"{moment:.6g} " + " ".join(f"{bit}s" for bit in bits)
-    rows = [row(0.0, 0)]
+    moments = {0.0, run.enable_at}
     if run.kick_at is not None:
-        rows += [row(run.kick_at, 1), row(run.kick_at + 8 * run.period, 0)]
-    return "\n".join(rows) + "\n"
+        moments |= {run.kick_at, run.kick_at + 8 * run.period}
+    return "\n".join(row(moment) for moment in sorted(moments)) + "\n"
 
 
 def deck(run, params_file, params, library, folder, extra=()):
@@ -173,12 +201,14 @@ aheld [sel_fast code2 code1 code0 vctrl_rst aflc_en kick flag_clr] held
     text = f"""model run {run.name}
 .include {params_file}
 .param period={run.period:.6g} duty={run.duty:.4g} steep={STEEP} ref_area={ref_area(run.period, run.duty):.6g}
+.param reset_from={run.reset_from if run.logic and run.warm else 0:.6g}
 {tuning_function(params, "fast")}
 {tuning_function(params, "slow")}
+{charge_functions(params)}
 .include {MODEL}
 {controls}
 {chr(10).join(extra)}
-.ic v(vctrl)={run.vstart:.5f} v(d)={start_delay:.6g} v(dvreg)=0
+.ic v(vctrl)={run.vstart:.5f} v(d)={start_delay:.6g} v(d_first)={start_delay:.6g} v(dvreg)=0
 
 .control
 option method=trap
@@ -286,7 +316,8 @@ def good_lock(run, params):
 
 
 def pole(run, params):
-    """f_ref / f_pole of the model's loop where a run ended: a = K_DL * pfd_current(code) / C_loop."""
+    """f_ref / f_pole of the model's loop where a run ended, a = K_DL * pfd_current(code) / C_loop, the gain, the line
+    and the code. A gain above 1 overshoots every cycle, and its ratio is 2 or less."""
     figures = run.figures
     line = "fast" if figures["sel_end"] > 0.5 else "slow"
     code = round(figures["code_end"])

@@ -1,3 +1,4 @@
+import math
 import sys
 from pathlib import Path
 
@@ -26,12 +27,24 @@ def register_rows(run):
     return [line.split() for line in text.splitlines()]
 
 
-def test_warm_start_on_the_slow_line_writes_its_control_bits():
-    rows = register_rows(runs.Run("warm", PERIOD, line="slow", forced=True, warm=True))
+def test_warm_start_on_the_slow_line_stops_the_sequencer_then_starts_it_with_its_bits():
+    run = runs.Run("warm", PERIOD, line="slow", forced=True, warm=True)
+    rows = register_rows(run)
     control = [row for row in rows if row[2] == "1s" and row[3:6] == ["0s", "0s", "0s"]]
-    assert len(control) == 1
-    value = int("".join(bit[0] for bit in control[0][6:]), 2)
-    assert value == runs.ENABLE | runs.CALIBRATE | runs.FORCE_LINE | runs.WARM_START
+    values = [int("".join(bit[0] for bit in row[6:]), 2) for row in control]
+    bits = runs.CALIBRATE | runs.FORCE_LINE | runs.WARM_START
+    assert values == [bits, bits | runs.ENABLE]
+    # vctrl_rst counts from the tick after the first write is taken, before the regulator wait is read
+    first_write = float(control[0][0])
+    assert first_write < run.reset_from < run.state_from
+    assert run.reset_from - first_write == pytest.approx(8 * PERIOD * 1.5)
+
+
+def test_a_forced_fast_line_sets_the_fast_bit():
+    rows = register_rows(runs.Run("cold", PERIOD, line="fast", forced=True))
+    control = [row for row in rows if row[2] == "1s" and row[3:6] == ["0s", "0s", "0s"]]
+    value = int("".join(bit[0] for bit in control[-1][6:]), 2)
+    assert value == runs.ENABLE | runs.CALIBRATE | runs.FORCE_LINE | runs.FAST_LINE
 
 
 def test_reset_is_released_before_any_write_and_the_state_is_read_last():
@@ -50,22 +63,99 @@ def test_held_controls_raise_the_kick_for_eight_cycles():
     assert float(rows[-1][0]) - float(rows[-2][0]) == pytest.approx(8 * PERIOD)
 
 
-def pfd_table(current, offset, capacitance=1e-12):
-    """vctrl of a PFD run whose charge per cycle is current * (shift - offset)."""
+def pfd_table(law, kick=-80e-15, capacitance=1e-12, memory=0.0):
+    """vctrl of a PFD run whose charge per cycle is law(error), with the kick's charge in the kicked cycle, plus
+    memory times the fall of the error over the last two cycles."""
     time, level, value = [], 1.0, []
-    for cycle in range(2 * blocks.PFD_CYCLES):
-        shift = -blocks.PFD_SHIFT if cycle < blocks.PFD_CYCLES else blocks.PFD_SHIFT
+    kicked = blocks.pfd_kick_cycle()
+    plan = blocks.pfd_plan() + [0.0]
+    for cycle, error in enumerate(plan):
         for step in range(10):
             time.append(blocks.PFD_START + (cycle + step / 10) * blocks.PFD_PERIOD)
             value.append(level)
-        level += current * (shift - offset) / capacitance
+        # The pulse of a cycle comes at its end, when obs0 rises again; the PFD is off around the kick.
+        if cycle == kicked:
+            level += kick / capacitance
+        elif cycle not in (kicked - 1, kicked + 1):
+            level += (law(error) + memory * (plan[max(cycle - 2, 0)] - error)) / capacitance
     return {"time": time, "v(ctrl)": value}
 
 
-def test_pfd_current_and_offset_from_vctrl():
-    found = blocks.read_pfd(pfd_table(90e-6, 5 * PS), 1e-12)
+def test_pfd_law_from_vctrl_keeps_the_last_cycle_of_each_level():
+    found = blocks.read_pfd(pfd_table(lambda error: 90e-6 * (error - 5 * PS)), 1e-12)
+    assert [error for error, _ in found["law"]] == sorted(blocks.PFD_ERRORS)
     assert found["current"] == pytest.approx(90e-6, rel=0.01)
     assert found["offset"] == pytest.approx(5 * PS, abs=0.1 * PS)
+    assert found["kick"] == pytest.approx(-80e-15, rel=0.01)
+
+
+def test_the_pfd_runs_both_ways_through_every_level():
+    levels = blocks.pfd_levels()
+    assert levels[:len(blocks.PFD_ERRORS)] == list(blocks.PFD_ERRORS)
+    assert sorted(set(levels)) == sorted(blocks.PFD_ERRORS)
+    assert levels[-1] == blocks.PFD_ERRORS[0] and levels.count(blocks.PFD_ERRORS[-1]) == 1
+
+
+def test_pfd_law_of_a_pump_with_memory_keeps_the_late_side_and_the_current_of_both_passes():
+    # A pump that remembers the level before gives +m (e_before - e) on each pass, with opposite signs going down
+    # and coming back up, so the mean of the passes is the plain law.
+    found = blocks.read_pfd(pfd_table(lambda error: 90e-6 * error, memory=60e-6), 1e-12)
+    law = dict(found["law"])
+    assert law[4 * PS] == pytest.approx(90e-6 * 4 * PS + 60e-6 * 8 * PS, abs=1e-19)
+    assert found["current"] == pytest.approx(90e-6, rel=0.01)
+    # the late side's memory moves the zero early: between -12 ps (-0.6 fC) and -4 ps (+0.12 fC)
+    assert found["offset"] == pytest.approx(-12 * PS + 0.6 / 0.72 * 8 * PS, abs=0.1 * PS)
+
+
+@pytest.mark.parametrize("law, kick", [(lambda error: -90e-6 * error, -80e-15), (lambda error: 90e-6 * error, 5e-15)])
+def test_a_pfd_or_kick_that_pumps_the_wrong_way_fails(law, kick):
+    with pytest.raises(MeasureError):
+        blocks.read_pfd(pfd_table(law, kick), 1e-12)
+
+
+def test_the_core_wires_are_read_from_dll_core(tmp_path):
+    core = tmp_path / "core.spice"
+    core.write_text(".subckt dll_core vdd vss t0 t1\ncw_t0 t0 vss 4f\ncw_t1 t1 vss 2.5f\nxline a b c line\n.ends\n")
+    assert blocks.core_wires(["t1", "t0"], core).splitlines() == ["cw_t0 t0 0 4f", "cw_t1 t1 0 2.5f"]
+    with pytest.raises(MeasureError):
+        blocks.core_wires(["t0", "t8"], core)
+
+
+def test_a_loop_gain_over_one_gives_a_missed_pole():
+    params = {"tune_fast_n": 2, "tune_fast_v0": 0.0, "tune_fast_d0": 2 * NS, "tune_fast_v1": 2.0,
+              "tune_fast_d1": 0.0, "pfd_current_3": 130e-6, "c_loop": 1e-13}
+    run = runs.Run("pole", PERIOD, figures={"sel_end": 1.0, "code_end": 3.0, "vctrl_end": 1.0})
+    ratio, gain, line, code = runs.pole(run, params)
+    assert (line, code) == ("fast", 3)
+    assert gain == pytest.approx(1.0e-9 * 130e-6 / 1e-13)
+    assert ratio == pytest.approx(1.868, rel=1e-3)
+    params["c_loop"] = 1e-12
+    assert runs.pole(run, params)[0] == pytest.approx(-2 * math.pi / math.log(0.87))
+
+
+def test_held_controls_enable_the_pump_late():
+    text = runs.held_file(runs.Run("held", PERIOD, logic=False, enable_at=5 * NS, kick_at=10 * NS))
+    rows = [line.split() for line in text.splitlines()]
+    assert [(float(row[0]), row[6], row[7]) for row in rows] == [
+        (0.0, "0s", "0s"), (pytest.approx(5 * NS), "1s", "0s"), (pytest.approx(10 * NS), "1s", "1s"),
+        (pytest.approx(10 * NS + 8 * PERIOD), "1s", "0s")]
+
+
+def test_charge_functions_extend_the_law_at_the_dc_current():
+    params = {"pfd_n": 2, "pfd_e0": -10 * PS, "pfd_e1": 20 * PS}
+    for code in range(8):
+        params.update({f"pfd_q_{code}_0": -1e-15, f"pfd_q_{code}_1": 2e-15,
+                       f"pump_up_{code}": 40e-6, f"pump_dn_{code}": 50e-6})
+    text = runs.charge_functions(params)
+    assert ".func pfd_q0(e) {pwl(max(-10, min(20, e)), -10,-1, 20,2) + max(0, e - 20)*0.04 - max(0, -10 - e)*0.05}" in text
+    assert "max(0, 1 - abs(c - 7))*pfd_q7(e)" in text
+
+
+@pytest.mark.parametrize("fraction, delay", [(0.5, 1.26), (0.25, 1.23)])
+def test_the_model_reads_an_edge_at_the_fitted_point_of_its_flight(fraction, delay):
+    table = {"time": [0.0, 10 * NS], "v(d)": [1.0, 2.0]}
+    error = agreement.model_errors(table, [2 * NS], fraction)[0]
+    assert error == pytest.approx(delay * NS - 1 / agreement.FREQUENCY)
 
 
 def test_step_error_is_the_largest_difference_over_the_step():

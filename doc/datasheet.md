@@ -1,22 +1,26 @@
 # snetapclock datasheet
 
 snetapclock locks a 600 to 800 MHz reference into nine taps CLK0 to CLK8 one eighth of a period apart, CLK8 of one
-reference edge falling on CLK0 of the next. Every figure here comes from a simulation of the schematic with junction
-areas and estimated wire loads (no layout is extracted yet), and names the bench and corner that made it. tt is
-1.8 V and 27 °C, ss is the slow corner at 1.71 V and 125 °C with high R and C, ff the fast corner at 1.89 V and -40 °C
-with low R and C. A bench named `make block BENCH=...` is one of the block benches in `benches/blocks/`.
+reference edge falling on CLK0 of the next. Every transistor figure here comes from a simulation of the schematic
+with junction areas and estimated wire loads (no layout is extracted yet), and names the bench and corner that made
+it; model figures say so. tt is 1.8 V and 27 °C, ss is the slow corner at 1.71 V and 125 °C with high R and C, ff the
+fast corner at 1.89 V and -40 °C with low R and C. A bench named `make block BENCH=...` is one of the block benches
+in `benches/blocks/`.
 
 ## Operation
 
 The reference enters the input buffer, which drives the selected line with a complementary pair. Each line has eight
 pseudo-differential stages between two dummy stages, and its taps alternate rails, so a stage costs one inverter
-delay. A 2:1 transmission-gate mux on every tap picks the selected line, and the unselected line is held static with
-its starving current off. The phase buffers drive the TDC's 20 fF on CLK0 to CLK8, and a second, equal set of
-observer buffers drives the loop's own blocks.
+delay. Every rail inverter is starved by its own pair of devices from a V-to-I control with a minimum current, and
+NAND tap gates interpolate across the two rails. A 2:1 mux on every tap picks the selected line, and the unselected
+line is held static with its starving current off. The lines run from vreg, 1.5 V from a Miller-compensated
+regulator with 400 pF of decoupling. The phase buffers drive the TDC's 20 fF on CLK0 to CLK8, and a second, equal set
+of observer buffers drives the loop's own blocks.
 
-The PFD compares CLK0 of edge k+1 with CLK8 of edge k and drives a current-steering charge pump into a 1 pF MIM loop
-capacitor. A higher vctrl gives more starving current and a shorter line. The loop is first order. A phase error e
-moves the line delay by a·e in one cycle, with a = K_DL·I_cp/C_loop and I_cp = (code + 1)·40 µA.
+The PFD compares CLK0 of edge k+1 with CLK8 of edge k and drives a cascode pump with current-splitting branches into
+a 0.25 pF MIM capacitor; with the gates and junctions on vctrl the loop capacitance is about 0.44 pF. A higher vctrl
+gives more starving current and a shorter line. The loop is first order: a phase error e moves the line delay by a·e
+in one cycle, with a = K_DL·I_cp/C_loop and I_cp = (code + 1)·10 µA.
 
 The AFLC samples CLK0 on CLK2, CLK4 and CLK6, and lock_sampler samples it on CLK3. The regions are
 
@@ -26,137 +30,302 @@ The AFLC samples CLK0 on CLK2, CLK4 and CLK6, and lock_sampler samples it on CLK
 
 Under forces DN and upper forces UP, each for the high time of CLK0, with the PFD held in reset. In the window the
 PFD arms on the next CLK4 edge. The calibration kick is a DN pulse from a CLK4 edge to the next CLK3 edge, closed by a
-watchdog on the second reference edge if CLK3 never comes.
+watchdog on the second reference edge if CLK3 never comes. edge_div divides obs8 by 32 into edge_clk, which the
+logic watches for a line that has stopped passing edges.
 
 ## Ports of the blocks
 
-| block | ports | function |
-|---|---|---|
-| bias | vdd vss en vref nbias pbias | beta multiplier and PNP reference, vref about 1.33 V, 10 µA bias units |
-| ldo | vdd vss en vref nbias vreg | PMOS pass device, 1.5 V for the lines, 210 pF of MOS capacitance |
-| inbuf | vdd vss ref_in ref refb | reference buffer, complementary outputs |
-| dline_pair | vreg vss ref refb sel_fast vctrl nbias t0..t8 | both lines, V-to-I control, tap muxes |
-| phase_buf | vdd vss t0..t8 clk0..clk8 obs0..obs8 | phase and observer buffers |
-| pfd | vdd vss ref fb clk4 en force_up force_dn up upb dn dnb | TSPC PFD, arming on CLK4, forcing merged before the drivers |
-| cpump | vdd vss nbias up upb dn dnb code0 code1 code2 rst vmid vctrl | cascode steering pump, 3-bit code, reset to vmid, C_loop |
-| aflc | vdd vss ref obs0 obs2 obs3 obs4 obs6 q3 en kick force_up force_dn upper pd_en | region decode, forcing, kick one-shot |
-| lock_sampler | vdd vss obs0 obs1 obs3 obs8 upper clr in_win q3 late7 late3 | lock window, Q3 flop, sticky kick flags |
-| vcmp | vdd vss vref nbias vctrl vmid cmp_hi cmp_lo | threshold ladder, two comparators, vmid buffer |
-| div8 | vdd vss in rstb clk_div | TSPC divide-by-8 clocking the logic |
+dll_core holds the analog core, which is every block below with the wires between them. Each `.subckt` line lists
+the supplies, then the inputs, then the outputs, in the order of the table. dline_pair is the only block on vreg.
 
-pd_en is an output the plan did not have. It tells the PFD that the AFLC reads the window and no kick is under way, and
-the PFD samples it on CLK4.
+| block | supply | inputs | outputs | function |
+|---|---|---|---|---|
+| dll_core | vdd vss | ref_in bias_en ldo_en aflc_en sel_fast code0 code1 code2 rst kick clr rstb | clk0..clk8 clk_div cmp_hi cmp_lo in_win late7 late3 upper under edge_clk | the analog core |
+| bias | vdd vss | en | vref nbias pbias | beta multiplier and a reference of V_BE plus a PTAT drop, vref about 1.29 V and flat over temperature, 10 µA bias units |
+| ldo | vdd vss | en vref nbias | vreg | two-stage error amplifier with Miller compensation, PMOS pass device, vreg at 29/25 of vref (1.50 V), 400 pF of MOS decoupling |
+| inbuf | vdd vss | ref_in | ref refb | reference buffer with complementary outputs |
+| dline_pair | vreg vss | ref refb sel_fast vctrl nbias | t0..t8 | both lines, V-to-I control, tap muxes |
+| phase_buf | vdd vss | t0..t8 | clk0..clk8 obs0..obs8 | phase buffers and observer buffers |
+| pfd | vdd vss | ref fb clk4 en force_up force_dn | up upb dn dnb | TSPC PFD, armed on CLK4, forcing merged before the drivers |
+| cpump | vdd vss | nbias up upb dn dnb code0 code1 code2 rst vmid | vctrl | cascode steering pump in code groups of 1, 1, 2 and 4 units of 10 µA, current-splitting branches, dump follower, reset to vmid, 0.25 pF MIM loop capacitor |
+| aflc | vdd vss | ref obs0 obs2 obs3 obs4 obs6 q3 en kick | force_up force_dn upper under pd_en | three phase samplers, region decode, forcing, kick one-shot with a reference watchdog |
+| lock_sampler | vdd vss | obs0 obs1 obs3 obs8 upper clr | in_win q3 late7 late3 | lock window, Q3 flop, sticky late7 and late3 flags |
+| vcmp | vdd vss | vref nbias vctrl | vmid cmp_hi cmp_lo | threshold ladder, two comparators with hysteresis, vmid buffer |
+| div8 | vdd vss | in rstb | clk_div | TSPC divide-by-8 of the reference, the logic clock |
+| edge_div | vdd vss | in rstb | edge_clk | TSPC divide-by-32 of obs8 for the edge monitor |
+
+In dll_core the loop blocks take the observer taps, so CLK0 to CLK8 carry only the TDC. The PFD's ref, fb and clk4
+are obs0, obs8 and obs4, and its en is the AFLC's pd_en. pd_en is high while the AFLC is enabled and none of upper,
+under and the kick is asserted, and the PFD samples it on CLK4. div8 divides the buffered reference ref, and
+edge_div divides obs8. The pump's vctrl is read by dline_pair and vcmp.
 
 ## Block figures
 
-Figures of the block benches, each run with `make block BENCH=<bench> CORNER=<corner>`. A dash is a corner that was
-not run. The pump and PFD were not run at ff.
+A row with a budget or design value names it beside the figure. The power budgets are for tt at 800 MHz.
 
 | block | figure | tt | ss | ff | bench |
 |---|---|---|---|---|---|
-| bias | vref | 1333.9 mV | 1333.6 mV | 1343.4 mV | bias_dc |
-| bias | bias unit current | 10.41 µA | 11.58 µA | 10.27 µA | bias_dc |
-| bias | vref change, vdd 1.71 to 1.89 V | 15.1 mV | 11.8 mV | 14.3 mV | bias_dc |
-| bias | power | 65 µW | 69 µW | 68 µW | bias_dc |
-| bias | vref at 1.3 V after en rises | 1.44 µs | 1.71 µs | 1.13 µs | bias_startup |
-| ldo | vreg at 0.75 mA | 1498.7 mV | 1488.7 mV | 1510.8 mV | ldo_dc |
-| ldo | own power, line current excluded | 154 µW | 151 µW | 160 µW | ldo_dc |
-| ldo | vreg ripple, 50 mV at 20 MHz on vdd | 2.15 mV pk-pk | 4.82 mV pk-pk | 1.81 mV pk-pk | ldo_ripple |
-| ldo | undershoot, 0.3 to 1.2 mA step in 10 ns | 679 mV | 737 mV | - | ldo_step |
-| vcmp | cmp_hi trip and release | 1262 / 1238 mV | 1265 / 1235 mV | 1268 / 1249 mV | vcmp_thresholds |
-| vcmp | cmp_lo trip and release | 779 / 805 mV | 776 / 808 mV | 787 / 807 mV | vcmp_thresholds |
-| vcmp | vmid to within 10 mV from 0 V, 1 pF | 24.4 ns | 33.7 ns | 20.9 ns | vcmp_vmid |
-| vcmp | power | 57 µW | 61 µW | 60 µW | vcmp_thresholds |
-| pfd | reset pulse | 117 ps | 151 ps | - | pfd_transfer |
-| pfd | UP minus DN width at zero offset | -0.20 ps | -0.86 ps | - | pfd_transfer |
-| pfd | power at 800 MHz | 0.33 mW | 0.31 mW | - | pfd_transfer |
-| cpump | I_up / I_dn at code 0, vctrl 1.0 V | 38.51 / 38.56 µA | 38.99 / 39.06 µA | - | cpump_current |
-| cpump | vctrl leakage, pump idle | - | 18.7 pA | - | cpump_current |
-| aflc | kick pulse at D = T (7T/8 is 1094 ps) | 1067 ps | 1078 ps | 1064 ps | aflc_kick |
-| aflc | kick closed by the watchdog, CLK3 stopped | 1641 ps | 1684 ps | 1611 ps | aflc_kick |
-| aflc | power in lock at 800 MHz | 88 µW | 83 µW | 92 µW | lock_sampler_window |
-| lock_sampler | lock window W | 39 ps | 49 ps | 31 ps | lock_sampler_window |
-| lock_sampler | late7 threshold (8T/7 = 1.143T) | 1.147T | 1.146T | 1.147T | lock_sampler_window |
-| lock_sampler | power in lock at 800 MHz | 121 µW | 115 µW | 129 µW | lock_sampler_window |
-| div8 | power at 800 MHz with 20 fF | 45 µW | 42 µW | 49 µW | div8_run |
+| bias | vref | 1292.7 mV | 1282.3 mV | 1308.7 mV | bias_dc |
+| bias | nbias unit current (design 10 µA) | 10.41 µA | 11.58 µA | 10.27 µA | bias_dc |
+| bias | vref change, vdd 1.71 to 1.89 V | 13.5 mV | 9.6 mV | 13.0 mV | bias_dc |
+| bias | power (budget 0.10 mW) | 65 µW | 69 µW | 68 µW | bias_dc |
+| bias | vref within 2 % after en rises | 2.00 µs | 2.35 µs | 1.65 µs | bias_startup |
+| ldo | vreg at 0.75 mA (1.5 V within 3 %) | 1499.6 mV | 1487.7 mV | 1518.1 mV | ldo_dc |
+| ldo | own power, line current excluded (budget 0.25 mW) | 207 µW | 196 µW | 223 µW | ldo_dc |
+| ldo | headroom at 1.5 mA, vdd 50 mV low (design 115 mV at ss) | 250 mV | 172 mV | 322 mV | ldo_dc |
+| ldo | line resumes, 50 µA to 1.05 mA: dip (budget 50 mV) | 38.6 mV | 43.8 mV | 32.3 mV | ldo_step |
+| ldo | line resumes: back within 5 mV (budget 300 ns) | 180 ns | 256 ns | 123 ns | ldo_step |
+| ldo | line switch, 0.3 mA: step (budget 20 mV) | 5.5 mV | 6.3 mV | 4.7 mV | ldo_step |
+| ldo | line switch: back within 5 mV (budget 300 ns) | 14 ns | 20 ns | 0 ns | ldo_step |
+| ldo | line loses its edges, 1.05 mA to 50 µA: peak | 29.4 mV | 34.0 mV | 24.7 mV | ldo_step |
+| ldo | line loses its edges: back within 5 mV | 618 ns | 702 ns | 516 ns | ldo_step |
+| ldo | vreg ripple, 50 mV at 20 MHz on vdd (budget 5 mV pk-pk) | 0.67 mV | 0.94 mV | 0.59 mV | ldo_ripple |
+| vcmp | cmp_hi trip / release | 1260.7 / 1240.2 mV | 1252.7 / 1229.1 mV | 1273.8 / 1257.6 mV | vcmp_thresholds |
+| vcmp | cmp_lo trip / release | 781.4 / 802.7 mV | 773.8 / 798.2 mV | 793.3 / 810.0 mV | vcmp_thresholds |
+| vcmp | hysteresis hi / lo (design 20 mV at 27 °C) | 20.5 / 21.3 mV | 23.6 / 24.4 mV | 16.2 / 16.7 mV | vcmp_thresholds |
+| vcmp | VMID out, offset from its tap | 1000.2 mV, -0.3 mV | 989.9 mV, -3.0 mV | 1013.1 mV, +0.5 mV | vcmp_thresholds |
+| vcmp | VMID onto 1 pF from 0 V, within 10 mV | 22.7 ns | 27.0 ns | 20.0 ns | vcmp_vmid |
+| vcmp | power (budget 0.10 mW) | 78 µW | 82 µW | 82 µW | vcmp_thresholds |
+| pfd | reset pulse | 122 ps | 162 ps | 87 ps | pfd_transfer |
+| pfd | UP minus DN width at zero offset | 1.92 ps | 1.66 ps | 2.14 ps | pfd_transfer |
+| pfd | fb offset for equal widths (budget 4 ps) | -1.35 ps | -1.11 ps | -1.45 ps | pfd_transfer |
+| pfd | input load ref / fb | 3.85 / 3.85 fF | 3.71 / 3.73 fF | 3.92 / 3.92 fF | pfd_transfer |
+| pfd | power at 800 MHz (budget 0.25 mW) | 0.337 mW | 0.315 mW | 0.356 mW | pfd_transfer |
+| pfd | failed points of the offset and arming sweeps | 0 | 0 | 0 | pfd_transfer |
+| cpump | PFD and pump settling offset, code 0, vctrl 0.78 / 1.00 / 1.26 V | -0.1 / +2.6 / +9.9 ps | -0.2 / +3.3 / +4.2 ps | -3.1 / -2.3 / +0.5 ps | cpump_static |
+| cpump | same, code 7 | -4.4 / -4.4 / -2.5 ps | -4.7 / -4.6 / -6.8 ps | -3.2 / -4.8 / -4.6 ps | cpump_static |
+| cpump | power at 800 MHz in lock, code 0 (budget 0.50 mW) | 0.32 mW | 0.30 to 0.31 mW | 0.33 to 0.34 mW | cpump_static |
+| cpump | power at 800 MHz in lock, code 7 | 0.65 to 0.68 mW | 0.63 to 0.65 mW | 0.66 to 0.68 mW | cpump_static |
+| cpump | I_up / I_dn at code 0, vctrl 1.0 V (design 10 µA) | 9.51 / 9.52 µA | 9.63 / 9.64 µA | 9.38 / 9.39 µA | cpump_current |
+| cpump | I_up / I_dn at code 7, vctrl 1.0 V (design 80 µA) | 76.11 / 76.18 µA | 77.03 / 77.04 µA | 75.01 / 75.11 µA | cpump_current |
+| cpump | worst UP/DN mismatch, 0.44 to 1.28 V, every code | 0.17 % | 0.60 % | 0.21 % | cpump_current |
+| cpump | vctrl leakage, pump idle, vctrl 0.8 / 1.0 / 1.25 V | 1 / -1 / -4 pA | -67 / -69 / -71 pA | 1 / -1 / -3 pA | cpump_current |
+| aflc | kick pulse at D = T (7T/8 is 1094 ps) | 1068 ps | 1079 ps | 1064 ps | aflc_kick |
+| aflc | kick closed by the watchdog, CLK3 stopped | 1641 ps (1.31T) | 1685 ps (1.35T) | 1612 ps (1.29T) | aflc_kick |
+| aflc | power in lock at 800 MHz (budget 0.20 mW) | 91 µW | 87 µW | 95 µW | lock_sampler_window |
+| lock_sampler | lock window W (design 40 ps) | 41.5 ps | 40.3 ps | 36.5 ps | lock_sampler_window |
+| lock_sampler | late7 threshold (8T/7 = 1.143T) | 1.148T | 1.147T | 1.147T | lock_sampler_window |
+| lock_sampler | late3 threshold (4T/3 = 1.333T) | 1.326T | 1.325T | 1.328T | lock_sampler_window |
+| lock_sampler | obs8 minus obs0 load | -0.09 fF | -0.06 fF | 0.03 fF | lock_sampler_window |
+| lock_sampler | power in lock at 800 MHz (budget 0.20 mW) | 141 µW | 133 µW | 151 µW | lock_sampler_window |
+| div8 | division at 800 MHz / 1 GHz | 8 / 8 | 8 / 8 | 8 / 8 | div8_run |
+| div8 | clk_div duty at 800 MHz | 50.6 % | 50.8 % | 50.4 % | div8_run |
+| div8 | power at 800 MHz with 20 fF (budget 0.05 mW) | 45 µW | 42 µW | 49 µW | div8_run |
+| edge_div | obs8 edges per edge_clk toggle, live line | 16 | 16 | 16 | edge_div_run |
+| edge_div | edge_clk toggles in 128 cycles, live line | 8 | 8 | 8 | edge_div_run |
+| edge_div | slow line at vctrl 0 V, 40 cycles: obs8 edges / toggles | 0 / 0 | 0 / 0 | 40 / 2 | edge_div_run |
+| edge_div | power at 800 MHz (budget 0.03 mW) | 28.4 µW | 26.4 µW | 30.5 µW | edge_div_run |
 
-The AFLC decode matched the equations at all 50 points of `aflc_regions` at tt (ideal taps, D from 0.5T to 3.9T,
-45 and 55 % duty), with no double decode. At ss the sweep was stopped after 35 of the 50 points, and one of them
-missed: at 55 % duty and D = 0.8T it read under instead of window, because the falling CLK0 edge comes 62 ps before
-CLK6 and the TSPC flop is too slow at ss to take it.
+Every figure above is a schematic simulation, from `make block BENCH=<bench> CORNER=<corner>` on the tree of
+21 December 2026 (commit dadbd1f), except the tt and ff figures of `cpump_current`. That bench was run at ss only,
+and its tt and ff columns come from earlier runs of the same pump netlist and the same deck.
 
-The `kick` bench (`make kick`, tt) kicks the slow line at 600 MHz, the steepest lock point (K_DL 2.0 ps/mV at
-0.97 V), at every code. late7 first sets at code 1 (a = 0.161) and stays set above it, against about 0.163 from the
-8T/7 geometry of a 7T/8 kick. At code 6 (a = 0.56) the one-shot closes after 1463 ps, but the kicked line loses the
-clock and CLK8 stops, which is the line fault above.
+The following budgets are missed.
+
+- The PFD draws 0.337 mW at tt against 0.25 mW (0.315 mW at ss, 0.356 mW at ff). Three smaller sizings were
+  tried, and each lengthened the reset pulse or stopped upb short of the rail (pfd-power).
+- The pump draws 0.65 to 0.68 mW at code 7 at tt against 0.50 mW. Code 0 is within it at 0.32 mW.
+- The pump's own part of the settling offset, which is the offset of `cpump_static` less the PFD's equal-width
+  point, reaches 11.3 ps at tt (code 0, vctrl 1.26 V), 5.7 ps at ss and 3.4 ps at ff (code 7). Less the mismatch
+  share below, about 11, 4.7 and 3.2 ps are left for charge sharing against 3 ps (cpump-steering-drive,
+  cpump-split-branches).
+
+The other static phase error shares are met. The PFD paths come to 1.1 to 1.5 ps against 4 ps. Pump mismatch times
+the reset pulse is 0.2 ps at tt, 1.0 ps at ss and 0.2 ps at ff against 5 ps. The vctrl leakage of 71 pA at ss moves
+the phase by 0.01 ps in a 600 MHz period at code 0, against 2 ps.
+
+edge_div draws 30.5 µW at ff, just above the 0.03 mW it is held to at tt. The pump currents are about 5 % below
+their design values at code 0 and code 7 (9.5 µA and 76 µA at tt), and the nbias unit runs 16 % above 10 µA at ss.
+The pump's UP and DN currents stay within 5 % of each other from 0.40 to 1.40 V at every code and corner. vref moves
+by 2.9 mV from -40 to 125 °C at tt, 2.4 mV at ss and 3.7 mV at ff (a temperature sweep of bias alone, which is not
+one of the block benches). At ff the slow line still passes every 800 MHz edge at vctrl 0 V, so the dead-line case
+of `edge_div_run` is not dead there, and edge_div counts its 40 edges as 2 toggles as it should.
+
+`aflc_regions` and `kick` were not rerun for this table, and their figures below come from earlier runs.
+`aflc_regions` decoded the region equations at all 23 points, with no double decode, no unsteady region and every
+forcing pulse within 10 % of the CLK0 high time. It did so at tt on the present cells, and at ss and ff with an
+earlier lock_sampler whose Q3 flop is the present one. The `kick` bench (`make kick`, tt, present cells) kicks the
+slow line at 600 MHz, its steepest lock point (K_DL 1751 ps/V at vctrl 1.032 V), at every code, and every code gives
+one DN pulse. late7 first sets at code 3 (a = 0.159) and stays set above it. At code 7 (a = 0.318) the one-shot
+closes after 1419 ps and CLK8 keeps toggling.
 
 ## Line figures
 
-From `make lines` at tt. V_lo and V_hi are where the comparators trip (cmp_lo falling through 0.778 V, cmp_hi rising
-through 1.264 V), VMID is the vcmp buffer output (1.00 V), and the line delay D is CLK8 - CLK0 with the line's own
-reference (800 MHz for the fast line, 600 MHz for the slow line, 50 % duty).
+From `lines` (in `signoff run` at every corner; runs of the same cells in /work/runs/line/b7_<corner>). V_lo and V_hi
+are where the comparators trip, VMID is the vcmp buffer output, and D is CLK8 - CLK0. Each band end is measured with
+the input period equal to the D it gives, on vreg at 1.5 V. The floor D_floor is D with the starving devices fully
+on, and s = 1 - D_floor/D at V_hi. The edge limit is the longest D, in periods of the input, at which every edge
+reaches CLK8 at 45 and at 55 % duty. The lag is the time a 50 mV step of vctrl at the lock point takes to bring the
+delay within 10 % of its change.
 
-| figure | fast line | slow line |
-|---|---|---|
-| D at V_lo | 1477 ps | 1927 ps |
-| D at VMID | 1201 ps | 1555 ps |
-| D at V_hi | 992 ps | 1172 ps |
-| tuning D(V_lo)/D(V_hi) | 1.49 | 1.64 |
-| K_DL at V_lo / V_hi | 815 / 432 ps/V | 243 / 864 ps/V |
-| delay per stage at V_lo / V_hi | 185 / 124 ps | 241 / 147 ps |
-| D at vctrl = 0 V, 50 % duty | 2627 ps | 3601 ps |
-| 800 MHz at 45 % duty reaches CLK8 at vctrl = 0 V | no | no |
-| vreg current at VMID | 960 µA | 722 µA |
+| figure | fast tt | fast ss | fast ff | slow tt | slow ss | slow ff | target |
+|---|---|---|---|---|---|---|---|
+| D at V_lo | 1582 ps | 1676 ps | 1301 ps | 2193 ps | 2428 ps | 1821 ps | |
+| D at VMID | 1303 ps | 1371 ps | 1063 ps | 1737 ps | 1887 ps | 1415 ps | |
+| D at V_hi | 1092 ps | 1144 ps | 904 ps | 1356 ps | 1476 ps | 1093 ps | |
+| D_floor | 559 ps | 642 ps | 463 ps | 561 ps | 642 ps | 464 ps | |
+| starved share s at V_hi | 0.49 | 0.44 | 0.49 | 0.59 | 0.56 | 0.58 | at least 0.3 |
+| K_DL at V_lo / V_hi (ps/V) | 1190 / 494 | 1307 / 509 | 932 / 324 | 1881 / 843 | 2347 / 1065 | 1453 / 677 | |
+| K_DL ratio | 2.41 | 2.57 | 2.87 | 2.23 | 2.20 | 2.15 | at most 3 |
+| D at vctrl = 0 V | 1756 ps | 1926 ps | 1426 ps | 2441 ps | 2856 ps | 2012 ps | |
+| edge limit, 45 / 55 % duty | 1.32 / 1.25 T | 1.17 / 1.28 T | 1.14 / 1.12 T | 1.35 / 1.25 T | 1.26 / 1.23 T | 1.35 / 1.29 T | 1.4 T |
+| lag to 10 % | 2.11 ns | 2.50 ns | 2.16 ns | 2.58 ns | 3.04 ns | 2.35 ns | 1.25 ns |
+| stage rise against fall | 1.1 % | 10.5 % | 6.8 % | 1.6 % | 15.8 % | 6.8 % | 2 % |
+| vreg current at the lock point | 906 µA | 905 µA | 896 µA | 682 µA | 683 µA | 682 µA | 730 µA |
 
-The range rows are met at tt: the slow line reaches down to 519 MHz at V_lo, the fast line up to 1008 MHz at V_hi,
-and the lines overlap by 26 %. At ss (`lines` in `signoff run`) the fast line tunes only 1.23x (1486 ps at V_lo,
-1212 ps at V_hi) and the overlap is 3.8 %, while the range ends hold (511 and 825 MHz). At ff the slow line loses the
-clock at V_lo and the fast line reaches 1272 MHz. Four faults remain open, each on the pending list.
+| range figure | tt | ss | ff | limit |
+|---|---|---|---|---|
+| range_low: slow line at V_lo | 456 MHz | 412 MHz | 549 MHz | at most 600 MHz |
+| range_high: fast line at V_hi | 916 MHz | 874 MHz | 1106 MHz | at least 800 MHz |
+| line_overlap | 16.7 % | 13.6 % | 19.0 % | at least 8 % |
+| V_lo / VMID / V_hi | 0.780 / 1.000 / 1.262 V | 0.772 / 0.990 / 1.254 V | 0.792 / 1.013 / 1.275 V | |
 
-- The line loses the clock when a stage gets slow. At 800 MHz the fast line passes full swing only from vctrl of
-  about 1.0 V up, and loses edges below 0.8 V (dline-duty-pulse-loss, dline-stage-charge-sharing).
-- The slow line's curve is flat below 0.8 V (K_DL of 243 ps/V at V_lo against 864 ps/V at V_hi), so its starved
-  share cannot be fitted with a hyperbola and the K_DL ratio is inverted.
-- The line draws 960 µA against the 730 µA budget.
-- Rise and fall delays of a stage differ by 7 to 23 % at ss and ff against the 2 % budget (`dline_sweep`).
+The range rows, the starved share and the K_DL ratio are met at every corner. Four of the line's own budgets are
+missed, each after the attempts recorded in its note: the edge limit (1.12 to 1.25T on the worse line and duty,
+line-edge-limit), the lag (2.1 to 3.0 ns, line-control-lag), the rise and fall match at ss and ff (line-rise-fall)
+and the fast line's current (906 µA, line-current). Beyond the edge limit the line loses edges, and the edge monitor
+in the logic resets vctrl to VMID, where every line carries its edges. The tuning curves of both lines at the three
+corners are in `plots/tuning_curves.png` (`make tuning`, from the `dline_sweep` block bench).
 
 ## Closed loop
 
-From `make loop` at tt: the whole transistor loop (`cells/dll_core.spice`) with the controls held at their locked
-values, started a fifth of a period fast and run for 100 reference cycles. The code is the one the kick
-calibration would keep, the lowest with a of at least 0.125, from K_DL of the pilot runs. The lock figures are taken
-over the last 40 cycles.
+From `loop` (in `signoff run` at every corner; the figures below are from runs of the same cells in
+/work/runs/lead2/loop_<corner>, schematic): the whole transistor loop (`cells/dll_core.spice`) with the controls held
+at their locked values, started a fifth of a period fast and run for 100 reference cycles, the fast line at 800 MHz
+and the slow line at 600 MHz. The code is the one the kick calibration would keep, the lowest whose a, from the
+pilot's K_DL and the pump's design values (10 µA units into 0.44 pF), reaches 0.125. The lock figures are taken over
+the last 40 cycles.
 
-| figure | fast line, 800 MHz | slow line, 600 MHz |
-|---|---|---|
-| locked (every error within ±40 ps, in_win high, no comparator trip) | yes | yes |
-| worst static phase error | 12.0 ps | 10.0 ps |
-| mean static phase error | 11.1 ps | 8.6 ps |
-| start error | -250 ps | -365 ps |
-| cycles to settle within ±40 ps | 18.6 | 24.7 |
-| code, a | 2, 0.138 | 1, 0.149 |
-| K_DL at lock | 1153 ps/V | 1856 ps/V |
-| vctrl at start and in lock | 1.271 V, 0.980 V | 1.153 V, 0.968 V |
-| vreg drift over the held lock | 5.9 mV | 4.3 mV |
+| figure | fast tt | fast ss | fast ff | slow tt | slow ss | slow ff |
+|---|---|---|---|---|---|---|
+| locked (every error within ±40 ps, in_win high, no comparator trip) | yes | yes | yes | yes | yes | yes |
+| worst static phase error | 17.1 ps | 19.9 ps | 6.0 ps | 11.9 ps | 9.3 ps | 6.4 ps |
+| mean static phase error | -7.5 ps | -9.0 ps | -3.2 ps | -3.7 ps | -2.8 ps | -1.5 ps |
+| start error | -229 ps | -183 ps | -273 ps | -351 ps | -334 ps | -353 ps |
+| cycles to settle within ±40 ps | 29.7 | 28.9 | 31.6 | 28.6 | 21.7 | 22.5 |
+| overshoot of the lock transient | 21.1 % | 20.5 % | 16.8 % | 18.1 % | 12.0 % | 15.2 % |
+| code, a from design values | 5, 0.135 | 6, 0.144 | 3, 0.128 | 3, 0.158 | 3, 0.143 | 2, 0.153 |
+| K_DL at lock | 993 ps/V | 906 ps/V | 1406 ps/V | 1740 ps/V | 1571 ps/V | 2240 ps/V |
+| vctrl in lock | 1.057 V | 1.116 V | 0.841 V | 1.042 V | 1.120 V | 0.880 V |
 
-Supply power at 800 MHz in lock on the fast line is 4.87 mW, regulator, bias, phase buffers and the 20 fF loads
-included.
+| row | tt | ss | ff | limit |
+|---|---|---|---|---|
+| lock | 1 | 1 | 1 | 1 |
+| static_phase_error, worse line | 17.1 ps | 19.9 ps | 6.4 ps | at most 50 ps |
+| power, fast line at 800 MHz | 5.01 mW | 4.78 mW | 5.27 mW | at most 6 mW at tt |
+| CPU of the bench (both runs and six pilots) | 958 s | 917 s | 1256 s | |
 
-The loop was first closed on behavioural blocks and then given its transistor blocks one at a time (`make steps`,
-tt, 800 MHz, 100 cycles from a 175 ps start error, vreg from a bench source). Each deck locks, with a final error of
--12.4 ps on behavioural line, PFD and pump, +1.1 ps with the transistor line, -1.0 ps with the transistor PFD as
-well, and +12.1 ps with the transistor pump as well. The pump thus brings the +11 ps static error that the whole
-loop shows.
-
-The same bench at the other corners, from `signoff run`: at ss the fast line (code 5) settles with a 42 ps static
-phase error, worst 43.0 ps, which is outside the 40 ps lock window, while the slow line (code 3) locks with 20.0 ps.
-At ff both lines lock, with 11.5 ps on the fast line (code 1) and 25.5 ps on the slow line (code 1). Supply power on
-the fast line is 4.92 mW at ss and 5.05 mW at ff. The two runs and their six pilot runs took 1756 s of CPU, and the two runs hold 12589 time points. The lock transient is in
-`plots/lock_transient.png`.
+Power counts the regulator, bias, phase buffers and their 20 fF loads. A first-order loop does not overshoot, and this
+one overshoots by 12 to 21 %: the delay lags vctrl by about 2 ns (line_lag), and near zero error the PFD and pump
+deliver 2.5 to 4.4 times I_cp (model-pfd-charge-gain), so the loop's gain in lock is well above the design a. The
+run at the highest code calibration can keep (`make ringing`, tt, code 7 on both lines) still locks, but with 34 %
+(fast) and 38 % (slow) overshoot and 6 and 11 swings about the settled error beyond ±5 ps; the slow line's worst
+error in the hold is 32.3 ps. That is the ringing the design review's case W1 warned of, and it stays open with the
+line's lag. The lock transients at the three corners are in `plots/lock_transient.png` (`make transients`).
 
 ## Logic
 
-The SystemVerilog logic (dll_ctrl) is not written yet. Besides what the plan gives it, its description must hold the
-rule of the second review's case R4: a line is switched when a comparator stays asserted for 2 ticks while the AFLC
-forces toward that comparator's rail, as well as when it stays asserted for 2 ticks with the PFD in control, so that a
-line too slow to reach the window still hands over to the other line.
+dll_ctrl (`rtl/dll_ctrl.sv`) is synthesisable SystemVerilog clocked by clk_div, the reference divided by 8. After
+reset it starts by itself: bias, then the regulator with the reference running into the fast line, a vctrl reset to
+VMID, AFLC forcing at code 0 until the window, phase lock at code 0, the kick calibration and lock confirmation. A
+line is switched when a comparator stays asserted for 2 ticks with the PFD in control, or while the AFLC forces
+toward that comparator's rail, and both comparators are blanked for 4 ticks after a switch. The calibration kicks
+upward from code 0, one code a kick, waiting 24/(code + 1) ticks and at least 4 after each, and keeps the first code
+whose kick sets late7 (or late3 at code 0). The edge monitor counts edge_clk toggles: a window without one is a
+missing-edge event, which resets vctrl to VMID and blanks the comparators, and a second event before the window
+counts as a qualified cmp_hi. A kick that stops the line counts as late, and the loop relocks on that code without
+kicking again; such a stop is logged but does not count toward a line's range. Lock asserts after the lock count of
+consecutive in-window samples; loss of lock is the loss count of out-of-window samples, a qualified comparator trip
+or a missing-edge event, and restarts the sequence from the vctrl reset.
+
+| port | direction | function |
+|---|---|---|
+| clk_div, rst_n | in | clock (reference / 8) and asynchronous reset, synchronised inside |
+| reg_we, reg_addr[2:0], reg_wdata[7:0], reg_rdata[7:0] | in, out | register port, synchronous to clk_div |
+| cmp_hi, cmp_lo, in_win, late7, late3, upper, under, edge_clk | in | comparators, lock window, kick flags, AFLC regions, edge monitor |
+| bias_en, ldo_en, aflc_en, sel_fast, code[2:0], vctrl_rst, kick, flag_clr | out | analog controls, each from a flop |
+| locked, lock_lost, cal_fail, range_fail | out | status |
+
+### Registers
+
+The register port is synchronous to clk_div: a write takes reg_we, reg_addr and reg_wdata at the rising edge, and
+reg_rdata follows reg_addr without a clock. Reserved bits read 0 and ignore writes.
+
+| address | name | bits | access | reset | function |
+|---|---|---|---|---|---|
+| 0 | control | 0 enable | read/write | 1 | runs the sequencer; 0 turns bias, regulator and loop off and clears locked |
+| | | 1 calibration enable | read/write | 1 | runs the kick calibration after phase lock; 0 uses the code register of the line |
+| | | 2 forced line enable | read/write | 0 | the start uses bit 3 instead of the fast line |
+| | | 3 forced line | read/write | 0 | 1 starts on the fast line, 0 on the slow line |
+| | | 4 warm start | read/write | 0 | the start skips the vctrl reset and forces from the vctrl held |
+| 1 | fast line code | 2:0 | read/write | 0 | pump code of the fast line, written by the calibration |
+| 2 | slow line code | 2:0 | read/write | 0 | pump code of the slow line, written by the calibration |
+| 3 | lock count | 7:0 | read/write | 16 | consecutive in-window samples (ticks) that confirm lock |
+| 4 | loss count | 7:0 | read/write | 4 | consecutive out-of-window samples (ticks) that lose lock |
+| 5 | regulator wait | 7:0 | read/write | 32 | wait after the regulator is enabled, in units of 8 ticks |
+| 6 | status | 0 locked | read | 0 | lock confirmed and held |
+| | | 1 lock lost | read, write 1 to clear | 0 | sticky: lock was lost at least once |
+| | | 2 line | read | 1 | 1 fast line, 0 slow line |
+| | | 3 cal_fail | read | 0 | no code was late up to code 7, or code 0 passed 4T/3 |
+| | | 4 range_fail | read | 0 | neither line covers the reference; the sequencer halts until enable is cleared |
+| | | 5 missing edges | read, write 1 to clear | 0 | sticky: the edge monitor has seen a missing-edge event |
+| 7 | state | 3:0 state | read | 0 | sequencer state, as in the table below |
+| | | 7:4 edge events | read | 0 | missing-edge events since reset, held at 15 |
+
+
+
+| state | 3:0 state | read | 0 | sequencer state, as in the table below |
+| | | 7:4 edge events | read | 0 | missing-edge events since reset, held at 15 |
+
+A write to a code register during calibration is overwritten by the calibration result. A write of 1 to a sticky
+status bit clears it, unless the same tick sets it again. The loss count applies only in the locked state, and a
+lock or loss count of 0 acts as 1.
+
+| state | name | outputs |
+|---|---|---|
+| 0 | off | everything off, vctrl_rst unless warm start |
+| 1 | bias | bias_en for 8 ticks |
+| 2 | regulate | ldo_en, reference into the start line, regulator wait |
+| 3 | vctrl reset | vctrl_rst for 4 ticks, pump held, comparators ignored |
+| 4 | forcing | aflc_en at code 0 until the AFLC reads the window |
+| 5 | phase lock | code 0 until in_win |
+| 6 | kick | kick for one tick at the code under test |
+| 7 | kick settle | 24/(code + 1) ticks and at least 4, flag_clr in the last tick |
+| 8 | lock confirmation | calibrated code, counting in-window samples |
+| 9 | locked | locked, counting out-of-window samples |
+| 10 | line switch | vctrl_rst for 4 ticks on the new line, pump held, comparators ignored |
+| 11 | halt | range_fail, vctrl_rst |
+
+### Logic verification
+
+The Verilator bench (`make logic`, `tb/logic_bench.cpp`) closes the logic's loops around a C++ copy of the model's
+equations, reading the model's parameter files of all three corners, and runs 157 cases from the design review (L1,
+L2 with cal_fail, L5, B3, O1, O2, R2, R4, N1, N2, warm starts, lock time, loss of lock, register access). On the
+parameter files fitted to the present circuits it fails 78 runs (`logic`, row logic_bench, missed; run
+/work/runs/lead2/logic_final). 72 of them keep a code whose gain in lock is above the pole window: the kick sees the
+pump's DC current, while near zero error the PFD and pump deliver several times that. The other five start or kick
+beyond the line's edge limit, or ask the slow line to lock at 800 MHz. The note logic-bench-open-cases lists them
+with the attempts on the row. The Icarus reset test (`make reset`) leaves no output
+unknown after reset (unknown_outputs 0, 65 checks). Verilator's lint with -Wall is clean, and Yosys infers no
+latch (773 cells, 125 flip-flops).
+
+## Model
+
+The phase-domain model (`doc/model.md`) is fitted at each corner to block simulations of the present cells and runs
+with dll_ctrl co-simulated. Its figures, from `model` and `agreement` (runs in /work/runs/model3/final_model_<corner>
+and final_agree_<corner>, model):
+
+| row | tt | ss | ff | limit |
+|---|---|---|---|---|
+| pole_slowest, f_ref/f_pole | 34.7 | 34.1 | 4.75 | at most 50 |
+| pole_fastest, f_ref/f_pole | 20.3 | 18.3 | 1.30 | at least 12 |
+| false_lock, starts that end off lock or with a flag | 3 | 4 | 8 | 0 |
+| false_lock_sweep, starts | 32 | 32 | 32 | at least 30 |
+| lock_time, worst start with a line switch | 1.28 µs | 2.35 µs | 1.35 µs | at most 2 µs |
+| model_agreement, error of the model on the phase step | 15.8 % | 27.7 % | 22.1 % | at most 20 % |
+
+Every false lock counted here locks on the period with cal_fail set; none is a harmonic lock. At ff the fast line
+cannot be kicked to 8T/7 at 800 MHz, and the PFD's charge near zero is several times the DC current that the kick
+calibrates with, so the kept code leaves the loop's gain above 1 and the fastest pole far outside its window. The
+notes model-false-lock-calibration, model-lock-time-line-switch, model-loop-gain-overshoot and model-agreement give
+the attempts on each missed row.

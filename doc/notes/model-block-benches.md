@@ -13,3 +13,11 @@ around rather than measure.
   and settles for 15 µs; the line benches run on a source at the set point it reaches.
 - With a code switched during a transient, the pump's branch took tens of nanoseconds to settle, so the PFD bench
   runs each code from its own operating point.
+- With the lock sampler hanging on the phase buffers (observer skew bench, and dll_core with aflc_en low), the default
+  solver's operating point put the poly resistors of the sampler's window delay at 1e15 V and the transient
+  stopped. KLU finds the right point; the benches that carry the sampler, and the line benches for speed, run on it.
+- With the core's tap wires, the old slow line at tt carried no edge at V_lo at 45 % duty, at any period. The edge
+  bench now holds a line that cannot reach 1.4 periods at V_lo, and one that carries nothing there at its lock point.
+- After a line had lost edges for a while, pairing each CLK0 edge with the CLK8 edge nearest its last delay took the
+  edge of the next launch once the line resumed, one period too long. Pairing now starts afresh from the expected
+  delay after a missing edge.

@@ -12,11 +12,12 @@ extrapolating from the two edges that a level holds amplified the error.
 
 ## Fix
 
-vctrl now ramps down from 1.6 V to 0 V and back up, slowly (0.03 V/ns) through the comparator window, with the
+vctrl now ramps down from 1.6 V to 0.2 V and back up, slowly (0.05 V/ns) through the comparator window, with the
 reference period following the delay. The two ramps see the lag with opposite signs, so their mean is the settled
 curve to first order and half their distance, over the ramp rate, is the lag. A static run at 0.92 V and 1.08 V
 (30 ns each, tt) still read 40 to 50 ps shorter than that mean, from the bend of the curve and the reference
-period, so the table is scaled to the delay settled over 12 periods at VMID before the ramps.
+period.
 
-The slow part of the lag is not in the model, which has one time constant. It shows in the agreement run as a
-transistor step that peaks later and decays more slowly than the model's.
+The table is now scaled to the delay settled at the lock point of the line's band end in a bench with the core's
+tap wires, and the lag comes from a step of vctrl there, fitted as two lags in series (about 0.5 ns and 4.4 ns on
+this line at tt). Half the distance of the ramps measures only their sum.

@@ -25,6 +25,11 @@ fast pole row (f_ref / f_pole of at least 12) is missed at tt where the calibrat
 
 ## Fix
 
-The model carries pfd_current and pfd_offset by code, measured as above. The circuit fix belongs to the pump: the
-steered branch must come out of the reset overlap at its DC current (matched source nodes, or a slower switch
-edge), or the kick calibration must aim at the PFD's gain. Until then the pole rows are judged on the measured gain.
+The model carries the PFD's charge per cycle as a table against the error at its inputs, by code, measured on eight
+levels from +90 to -90 ps and back (see the note on the agreement run). The pump remembers several cycles, so a
+single pass biases the law toward the side it comes from. The loop keeps the pass from the late side, which the
+transistor loop follows after a late step, and the pole rows take pfd_current from the mean of both passes. For
+codes 0, 1 and 7 it is the slope through the zero; the codes between take it interpolated on the DC current, because
+the zero of an interpolated law can fall on a flat stretch that neither measured law has there (tt, code 3: 16.7 µA
+against 62.6 µA). The circuit fix belongs to the pump: the steered branch must come out of the reset overlap at its DC
+current (matched source nodes, or a slower switch edge), or the kick calibration must aim at the PFD's gain.
