@@ -102,7 +102,7 @@ module dll_ctrl (
   logic        hi_seen, hi_seen_next;
   logic        lo_seen, lo_seen_next;
   logic [1:0]  compare_history;           // comparing, one and two ticks back
-  logic [4:0]  warm_ticks, warm_ticks_next;
+  logic [6:0]  warm_ticks, warm_ticks_next;
   logic        hi_stale, hi_stale_next;   // asserted since a warm start handed over vctrl
   logic        lo_stale, lo_stale_next;
 
@@ -165,11 +165,12 @@ module dll_ctrl (
     edge_stopped    = edge_quiet_next >= 3'd4;
 
     // COMPARATOR QUALIFICATION
-    // A weak loop needs up to 20 ticks to pull back a vctrl that a warm start left beyond a threshold,
-    // so a comparator asserted at the hand-over waits until it reads clear, or 32 ticks.
-    warm_ticks_next = warm_ticks == 5'd0 ? 5'd0 : warm_ticks - 5'd1;
-    hi_stale_next   = hi_stale && warm_ticks != 5'd0 && !(compare_history[1] && !hi_now);
-    lo_stale_next   = lo_stale && warm_ticks != 5'd0 && !(compare_history[1] && !lo_now);
+    // A weak loop (a(0) = 1/56) needs up to 85 ticks to pull vctrl from the top of the pump under the
+    // release of cmp_hi, so a comparator asserted at a warm start's hand-over waits until it reads clear,
+    // or 96 ticks.
+    warm_ticks_next = warm_ticks == 7'd0 ? 7'd0 : warm_ticks - 7'd1;
+    hi_stale_next   = hi_stale && warm_ticks != 7'd0 && !(compare_history[1] && !hi_now);
+    lo_stale_next   = lo_stale && warm_ticks != 7'd0 && !(compare_history[1] && !lo_now);
 
     // A sample counts while the PFD is in control or the AFLC forces toward that rail. The samples are
     // two ticks old, so the state is taken two ticks back, and edges must be arriving because a stopped
@@ -240,7 +241,7 @@ module dll_ctrl (
           timer_next = 11'd0;
           if (warm_start) begin
             state_next      = FORCE;
-            warm_ticks_next = 5'd31;
+            warm_ticks_next = 7'd95;
             hi_stale_next   = hi_now;
             lo_stale_next   = lo_now;
           end
@@ -387,7 +388,7 @@ module dll_ctrl (
       hi_seen         <= 1'b0;
       lo_seen         <= 1'b0;
       compare_history <= 2'b00;
-      warm_ticks      <= 5'd0;
+      warm_ticks      <= 7'd0;
       hi_stale        <= 1'b0;
       lo_stale        <= 1'b0;
       edge_last       <= 1'b0;

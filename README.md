@@ -28,7 +28,7 @@ areas and estimated wire loads; no layout is extracted yet. Model figures come f
 block simulations at that corner. Each figure names the bench; the same benches run in `signoff run` in CI. The runs
 quoted were made outside CI on the same cells: `lines` in /work/runs/line/b7_<corner>, `loop` in
 /work/runs/lead2/loop_<corner>, `ripple` in /work/runs/cross2/ripple_<corner>, `model` and `agreement` in
-/work/runs/model3/final_model_<corner> and final_agree_<corner>, `logic` in /work/runs/lead2/logic_final. The line, loop,
+/work/runs/model3/final_model_<corner> and final_agree_<corner>, `logic` in /work/runs/lead2/logic_final2. The line, loop,
 ripple and block runs precede one change, a reverse-biased junction on the bias cell's PTAT node that moved no bias figure at tt, ss or ff
 (bias-ptat-node-clamp note).
 
@@ -47,7 +47,7 @@ ripple and block runs precede one change, a reverse-biased junction on the bias 
 | false_lock_sweep | at least 30 starts | 32 | 32 | 32 | `model`, model | met |
 | lock_time | at most 2 µs | 1.28 µs | 2.35 µs | 1.35 µs | `model`, model | pending |
 | model_agreement | at most 20 % | 15.8 % | 27.7 % | 22.1 % | `agreement`, model against schematic | pending |
-| logic_bench | 0 failures | 78 of 157 runs | | | `logic`, RTL around the model | pending |
+| logic_bench | 0 failures | 77 of 157 runs | | | `logic`, RTL around the model | pending |
 | logic_reset | 0 unknown outputs | 0 | | | `reset`, RTL in Icarus | met |
 | phase_spacing | at most 15 ps | not built | | | needs the drawn line | pending |
 | random_jitter | | not built | | | comes after the layout | pending |

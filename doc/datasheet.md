@@ -301,8 +301,8 @@ lock or loss count of 0 acts as 1.
 The Verilator bench (`make logic`, `tb/logic_bench.cpp`) closes the logic's loops around a C++ copy of the model's
 equations, reading the model's parameter files of all three corners, and runs 157 cases from the design review (L1,
 L2 with cal_fail, L5, B3, O1, O2, R2, R4, N1, N2, warm starts, lock time, loss of lock, register access). On the
-parameter files fitted to the present circuits it fails 78 runs (`logic`, row logic_bench, missed; run
-/work/runs/lead2/logic_final). 72 of them keep a code whose gain in lock is above the pole window: the kick sees the
+parameter files fitted to the present circuits it fails 77 runs (`logic`, row logic_bench, missed; run
+/work/runs/lead2/logic_final2). 72 of them keep a code whose gain in lock is above the pole window: the kick sees the
 pump's DC current, while near zero error the PFD and pump deliver several times that. The other five start or kick
 beyond the line's edge limit, or ask the slow line to lock at 800 MHz. The note logic-bench-open-cases lists them
 with the attempts on the row. The Icarus reset test (`make reset`) leaves no output

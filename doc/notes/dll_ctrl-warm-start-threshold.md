@@ -10,4 +10,5 @@ time budget at 600 MHz.
 A comparator that is already asserted when a warm start hands vctrl to the loop is now ignored until it reads clear,
 or for at most 32 ticks. Every other trip still counts after 2 ticks. The L1 warm starts lock, a weak loop started
 from the top of the pump at ss stays on the fast line, and a slow line too slow for 800 MHz, started at 1.4 V, still
-switches to the fast line once the 32 ticks have passed.
+switches to the fast line once the 32 ticks have passed. The limit was later raised to 96 ticks, when the fitted
+loop needed up to 85 (logic-warm-start-pull-time).
