@@ -78,7 +78,8 @@ met on the way and for each attempt at a row still missed.
 
 The project needs `signoff` (the sign-off command, which judges every row), ngspice 45, Verilator, Icarus Verilog,
 g++, the sky130A kit under `$PDK_ROOT`, GNU make and Python 3 with the packages in `requirements.txt`. `.ci/run`
-installs what it can and stops with a message for a tool it cannot.
+installs what it can and stops with a message for a tool it cannot. On 8 cores it takes about 39 minutes and 230
+minutes of CPU, over the 180-minute budget (ci-cpu-time note); it prints each bench's CPU time at the end.
 
 ```sh
 make loop    # closed transistor loop at tt, both lines; prints lock and phase error, writes build/lock_transient_tt.png
