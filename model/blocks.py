@@ -124,6 +124,18 @@ def line_waveforms(line, vdd, start=0.5e-9):
     return vctrl, vreg, clock, segments, edge + IDLE_TIME
 
 
+def line_chain(vdd, line, clock, supply):
+    """The selected line on supply, with its reference, input buffer and phase buffers."""
+    return f"""vsel sel_src 0 {vdd if LINES[line]["sel_fast"] else 0}
+rsel sel_src sel_fast 1k
+vref_in ref_src 0 pwl({pwl_text(clock)})
+rref ref_src ref_in 50
+xinbuf vdd 0 ref_in ref refb inbuf
+xline {supply} 0 ref refb sel_fast vctrl nbias t0 t1 t2 t3 t4 t5 t6 t7 t8 dline_pair
+xbuf vdd 0 t0 t1 t2 t3 t4 t5 t6 t7 t8 clk0 clk1 clk2 clk3 clk4 clk5 clk6 clk7 clk8
++ obs0 obs1 obs2 obs3 obs4 obs5 obs6 obs7 obs8 phase_buf"""
+
+
 def line_body(vdd, line, vreg_set):
     vctrl, vreg, clock, _, stop = line_waveforms(line, vdd)
     loads = "\n".join(f"cclk{n} clk{n} 0 20f\ncobs{n} obs{n} 0 15f" for n in range(9)) + "\n" + core_wires(LINE_WIRES)
@@ -140,14 +152,7 @@ bvreg vreg 0 v = {vreg_set:.6g} + v(vreg_offset)
 vvreg_offset vreg_offset 0 pwl({pwl_text(vreg)})
 vsense vreg vreg_line 0
 vvctrl vctrl 0 pwl({pwl_text(vctrl)})
-vsel sel_src 0 {vdd if LINES[line]["sel_fast"] else 0}
-rsel sel_src sel_fast 1k
-vref_in ref_src 0 pwl({pwl_text(clock)})
-rref ref_src ref_in 50
-xinbuf vdd 0 ref_in ref refb inbuf
-xline vreg_line 0 ref refb sel_fast vctrl nbias t0 t1 t2 t3 t4 t5 t6 t7 t8 dline_pair
-xbuf vdd 0 t0 t1 t2 t3 t4 t5 t6 t7 t8 clk0 clk1 clk2 clk3 clk4 clk5 clk6 clk7 clk8
-+ obs0 obs1 obs2 obs3 obs4 obs5 obs6 obs7 obs8 phase_buf
+{line_chain(vdd, line, clock, "vreg_line")}
 {loads}
 
 .options klu
@@ -254,14 +259,7 @@ vlow low 0 0
 vhigh high 0 {vdd}
 xbias vdd 0 on vref nbias pbias bias
 vvreg vreg 0 pwl(0 {vreg_set:.6g} {vreg_at:.6g} {vreg_set:.6g} {vreg_at + 20e-12:.6g} {vreg_set + VREG_STEP:.6g})
-vsel sel_src 0 {vdd if LINES[line]["sel_fast"] else 0}
-rsel sel_src sel_fast 1k
-vref_in ref_src 0 pwl({pwl_text(clock)})
-rref ref_src ref_in 50
-xinbuf vdd 0 ref_in ref refb inbuf
-xline vreg 0 ref refb sel_fast vctrl nbias t0 t1 t2 t3 t4 t5 t6 t7 t8 dline_pair
-xbuf vdd 0 t0 t1 t2 t3 t4 t5 t6 t7 t8 clk0 clk1 clk2 clk3 clk4 clk5 clk6 clk7 clk8
-+ obs0 obs1 obs2 obs3 obs4 obs5 obs6 obs7 obs8 phase_buf
+{line_chain(vdd, line, clock, "vreg")}
 {loads}
 {core_wires(LINE_WIRES + OBSERVED)}
 
@@ -356,14 +354,7 @@ vhigh high 0 {vdd}
 xbias vdd 0 on vref nbias pbias bias
 vvreg vreg 0 {vreg_set:.6g}
 vvctrl vctrl 0 {voltage:.5f}
-vsel sel_src 0 {vdd if LINES[SKEW_LINE]["sel_fast"] else 0}
-rsel sel_src sel_fast 1k
-vref_in ref_src 0 pwl({pwl_text(clock)})
-rref ref_src ref_in 50
-xinbuf vdd 0 ref_in ref refb inbuf
-xline vreg 0 ref refb sel_fast vctrl nbias t0 t1 t2 t3 t4 t5 t6 t7 t8 dline_pair
-xbuf vdd 0 t0 t1 t2 t3 t4 t5 t6 t7 t8 clk0 clk1 clk2 clk3 clk4 clk5 clk6 clk7 clk8
-+ obs0 obs1 obs2 obs3 obs4 obs5 obs6 obs7 obs8 phase_buf
+{line_chain(vdd, SKEW_LINE, clock, "vreg")}
 {clocks}
 {core_wires(LINE_WIRES + OBSERVED + ["edge_clk"])}
 
@@ -445,14 +436,7 @@ ron on_src on 1k
 xbias vdd 0 on vref nbias pbias bias
 vvreg vreg 0 {vreg_set:.6g}
 vvctrl vctrl 0 {voltage:.5f}
-vsel sel_src 0 {vdd if LINES[line]["sel_fast"] else 0}
-rsel sel_src sel_fast 1k
-vref_in ref_src 0 pwl({pwl_text(clock)})
-rref ref_src ref_in 50
-xinbuf vdd 0 ref_in ref refb inbuf
-xline vreg 0 ref refb sel_fast vctrl nbias t0 t1 t2 t3 t4 t5 t6 t7 t8 dline_pair
-xbuf vdd 0 t0 t1 t2 t3 t4 t5 t6 t7 t8 clk0 clk1 clk2 clk3 clk4 clk5 clk6 clk7 clk8
-+ obs0 obs1 obs2 obs3 obs4 obs5 obs6 obs7 obs8 phase_buf
+{line_chain(vdd, line, clock, "vreg")}
 {loads}
 
 .options klu
