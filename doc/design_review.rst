@@ -186,7 +186,7 @@ Third read: the first transistor loop
      - moderate
      - Built.
      - Fixed. ``cpump_current`` and ``cpump_static`` at every corner. The branches cost up to 6.6 ps of settling
-       offset at tt, and charge sharing stays over its 3 ps budget (4.8 to 9.9 ps; cpump-steering-drive note).
+       offset at tt, and charge sharing stays over its 3 ps budget (3.2 to 11 ps; cpump-steering-drive note).
    * - W7
      - The regulator's set point follows temperature, and at ss it is in dropout.
      - serious

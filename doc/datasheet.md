@@ -117,7 +117,7 @@ A row with a budget or design value names it beside the figure. The power budget
 | edge_div | power at 800 MHz (budget 0.03 mW) | 28.4 µW | 26.4 µW | 30.5 µW | edge_div_run |
 
 Every figure above is a schematic simulation, from `make block BENCH=<bench> CORNER=<corner>` on the tree of
-21 December 2026 (commit dadbd1f), except the tt and ff figures of `cpump_current`. That bench was run at ss only,
+21 December 2026 (commit dadbd1f; runs in /work/runs/sheet/<bench>_<corner>), except the tt and ff figures of `cpump_current`. That bench was run at ss only,
 and its tt and ff columns come from earlier runs of the same pump netlist and the same deck.
 
 The following budgets are missed.
