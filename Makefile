@@ -8,7 +8,7 @@ PDK_ROOT ?= /opt/pdk
 PYTHON_EXE ?= /opt/eda/bin/python3
 LAYOUT_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: layout layout_plot loop transients ringing lines tuning regions kick block steps logic reset params test unit signoff
+.PHONY: layout layout_plot loop transients ringing lines tuning regions kick block steps logic reset params flow flow_plot test unit signoff
 
 loop:
 	signoff sim $(CONFIG) loop --corner $(CORNER)
@@ -28,10 +28,10 @@ ringing:
 lines:
 	signoff sim $(CONFIG) lines --corner $(CORNER)
 
-# Tuning curves of both lines at the three corners, from the line sweep block bench.
-tuning:
+# Tuning curves of both lines at the three corners, from the line sweep bench on the extracted pair.
+tuning: layout
 	for corner in tt ss_125C_1v71 ff_n40C_1v89; do \
-	  signoff sim benches/blocks/blocks.toml dline_sweep --corner $$corner --out $(TUNING)/$$corner || exit 1; \
+	  signoff sim benches/blocks/tuning.toml dline_sweep --corner $$corner --out $(TUNING)/$$corner || exit 1; \
 	done
 	python3 benches/plot_lines.py $(TUNING) $(PLOTS)/tuning_curves.png
 
@@ -55,6 +55,14 @@ logic:
 
 reset:
 	python3 tb/run_reset.py
+
+# The logic through the stock OpenROAD flow, timed at the slow and fast Liberty corners (build/flow).
+flow:
+	python3 flow/flow.py
+
+flow_plot:
+	test -s build/flow/results/sky130hd/dll_ctrl/base/6_final.gds || $(MAKE) flow
+	$(PYTHON_EXE) layout/plot.py build/flow/results/sky130hd/dll_ctrl/base/6_final.gds dll_ctrl $(PLOTS)/layout_dll_ctrl.png 640
 
 # The model's parameter files, fitted to the block simulations at each corner; the logic bench reads them.
 params: layout

@@ -18,6 +18,7 @@ from ngrun import RunError  # noqa: E402
 CORNERS = {"tt": "-", "ss_125C_1v71": "--", "ff_n40C_1v89": ":"}
 LINES = {"fast": "tab:blue", "slow": "tab:red"}
 POINT = re.compile(r"^(fast|slow)_tune_(\d)v(\d\d)_ps$")
+SOURCES = {"extracted pair": "dline_pair.spice", "schematic": "dline_pair.schematic.spice"}
 
 
 def tuning_curves(log):
@@ -37,6 +38,15 @@ def tuning_curves(log):
     return curves
 
 
+def source(run):
+    """What the dline_pair of a run folder was: the extracted pair or its schematic."""
+    netlists = run / "netlists"
+    found = [name for name, file in SOURCES.items() if (netlists / file).is_file()]
+    if len(found) != 1:
+        raise MeasureError(f"{netlists} holds {len(found)} dline_pair netlists, not one")
+    return found[0]
+
+
 def main():
     parser = argparse.ArgumentParser(description="tuning curves of both lines at three corners")
     parser.add_argument("runs", type=Path, help="folder with one dline_sweep run folder for each corner")
@@ -44,7 +54,9 @@ def main():
     arguments = parser.parse_args()
 
     figure, axis = plt.subplots(figsize=(6.5, 4.2))
+    sources = set()
     for corner, style in CORNERS.items():
+        sources.add(source(arguments.runs / corner))
         log = arguments.runs / corner / "spec" / "dline_sweep" / corner / "run.log"
         if not log.is_file():
             raise MeasureError(f"no dline_sweep log at {log}")
@@ -53,12 +65,14 @@ def main():
                       label=f"{line}, {corner}")
     axis.set_xlabel("vctrl (V)")
     axis.set_ylabel("line delay D (ns)")
-    axis.set_title("Tuning curves, vreg 1.5 V, input period near D")
+    if len(sources) != 1:
+        raise MeasureError(f"the corners mix {' and '.join(sorted(sources))}")
+    axis.set_title(f"Tuning curves of the {sources.pop()}, vreg 1.5 V, input period near D")
     axis.grid(alpha=0.3)
     axis.legend(fontsize=7, ncol=2)
     figure.tight_layout()
     arguments.png.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(arguments.png, dpi=90)
+    figure.savefig(arguments.png, dpi=80)
 
 
 if __name__ == "__main__":

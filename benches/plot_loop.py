@@ -37,6 +37,7 @@ def main():
     parser = argparse.ArgumentParser(description="lock transient of loop runs, one column a corner")
     parser.add_argument("runs", type=Path, nargs="+", help="the loop bench's run folder at each corner")
     parser.add_argument("png", type=Path)
+    parser.add_argument("--source", default="extracted pair", help="what the line in the runs is")
     arguments = parser.parse_args()
 
     columns = len(arguments.runs)
@@ -46,7 +47,7 @@ def main():
     axes[0][0].set_ylabel("CLK8 - CLK0 - T (ps)")
     axes[1][0].set_ylabel("vctrl (V)")
     axes[0][0].legend(fontsize=7)
-    figure.suptitle("Closed transistor loop from a T/5 phase error (loop bench, schematic)")
+    figure.suptitle(f"Closed transistor loop from a T/5 phase error (loop bench, {arguments.source})")
     figure.tight_layout()
     arguments.png.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(arguments.png, dpi=80)

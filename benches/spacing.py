@@ -36,6 +36,23 @@ FIRST_LOAD = 0.78e-3
 NOMINAL_SHIFT = 0.02 * PERIOD
 
 
+def line_on_regulator(vdd, vctrl, preload):
+    """Supply, bias and regulator with a preload released at 10 ps, the fast line at vctrl, taps loaded as in dll_core."""
+    loads = "\n".join(f"cw_t{tap} t{tap} 0 {pair.TAP_WIRE}\ncload{tap} clk{tap} 0 20f\n"
+                      f"cobs{tap} obs{tap} 0 {core.PILOT_OBSERVER_LOAD}" for tap in range(TAPS))
+    return f"""
+vvdd vdd 0 {vdd}
+von on_src 0 {vdd}
+ron on_src on 1k
+xbias vdd 0 on vref nbias pbias bias
+xldo vdd 0 on vref nbias vreg ldo
+ipreload vreg 0 pwl(0 {preload:.6g} 10p 0)
+vvctrl vctrl 0 {vctrl:.5f}
+{lines.LINE_AND_LOADS.format(vdd=vdd, select=vdd)}
+{loads}
+"""
+
+
 def deck_body(vdd, vctrl, gain, sampled):
     """The fast line on its regulator at 800 MHz, vctrl from the bench, taps loaded as in dll_core.
 
@@ -43,8 +60,6 @@ def deck_body(vdd, vctrl, gain, sampled):
     so the regulator starts near its switching state. A sampled run then searches again with the mismatch switched
     off, from the same start, which the first round may already end.
     """
-    loads = "\n".join(f"cw_t{tap} t{tap} 0 {pair.TAP_WIRE}\ncload{tap} clk{tap} 0 20f\n"
-                      f"cobs{tap} obs{tap} 0 {core.PILOT_OBSERVER_LOAD}" for tap in range(TAPS))
     stop = (SETTLE + LAUNCHES + 1.5) * PERIOD
     settle = SETTLE * PERIOD
     run = f"""alter @vvctrl[dc] = $&control
@@ -76,17 +91,7 @@ reset
 let vctrl_nominal = used
 print vctrl_nominal
 wrdata nominal.txt {probes}"""
-    return f"""
-vvdd vdd 0 {vdd}
-von on_src 0 {vdd}
-ron on_src on 1k
-xbias vdd 0 on vref nbias pbias bias
-xldo vdd 0 on vref nbias vreg ldo
-ipreload vreg 0 pwl(0 {FIRST_LOAD:.4g} 10p 0)
-vvctrl vctrl 0 {vctrl:.5f}
-{lines.LINE_AND_LOADS.format(vdd=vdd, select=vdd)}
-{loads}
-
+    return f"""{line_on_regulator(vdd, vctrl, FIRST_LOAD)}
 .control
 set numdgt=12
 option method=trap

@@ -39,6 +39,6 @@ def render(gds, cell, png, width=1600):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 4:
-        raise SystemExit("usage: plot.py LAYOUT.gds CELL OUT.png")
-    render(*sys.argv[1:])
+    if len(sys.argv) not in (4, 5):
+        raise SystemExit("usage: plot.py LAYOUT.gds CELL OUT.png [WIDTH]")
+    render(*sys.argv[1:4], *[int(width) for width in sys.argv[4:]])

@@ -190,11 +190,47 @@ limit, the lag, the rise and fall match (met at tt only) and the line current st
 (line-edge-limit, line-control-lag, line-rise-fall, line-current). Beyond the edge limit the line loses edges, and
 the edge monitor in the logic resets vctrl to VMID, where every line carries its edges.
 
+The tuning curves of both lines at the three corners are in `plots/tuning_curves.png` (`make tuning`, the
+`dline_sweep` bench on the extracted pair, `benches/blocks/tuning.toml`, runs /work/runs/s5/cross/tuning/<corner>).
+The sweep holds vreg at 1.5 V and sets the input period near D. At tt it agrees with the line figures above within
+5 ps. At ff it reads 30 to 60 ps slower, because there the regulator gives 1.518 V.
+
+| corner | line | D at V_lo | D at VMID | D at V_hi |
+|---|---|---|---|---|
+| tt | fast | 1565 ps (639 MHz) | 1319 ps (758 MHz) | 1139 ps (878 MHz) |
+| tt | slow | 2000 ps (500 MHz) | 1657 ps (603 MHz) | 1359 ps (736 MHz) |
+| ss | fast | 1586 ps (630 MHz) | 1353 ps (739 MHz) | 1180 ps (848 MHz) |
+| ss | slow | 2053 ps (487 MHz) | 1717 ps (582 MHz) | 1425 ps (702 MHz) |
+| ff | fast | 1483 ps (674 MHz) | 1242 ps (805 MHz) | 1076 ps (929 MHz) |
+| ff | slow | 1888 ps (530 MHz) | 1539 ps (650 MHz) | 1258 ps (795 MHz) |
+
+![tuning curves](plots/tuning_curves.png)
+
+### Crossings
+
+Outside CI, the lines and ripple benches ran once on the extracted pair at four crossings of the ranges (runs in
+/work/runs/s5/cross, note corners-crossings). At ss, 125 °C with low R and C and at ff, -40 °C, 1.89 V with high R
+and C every row that the main corners meet is met again (range_high 840 and 953 MHz, range_low 478 and 542 MHz,
+supply_ripple 4.65 and 4.66 ps). Two crossings miss the range:
+
+| crossing | figure | limit |
+|---|---|---|
+| ss, -40 °C, 1.71 V, high R and C | fast line at V_hi 593 MHz, slow line at most 498 MHz | range_high at least 800 MHz |
+| ff, 125 °C, 1.71 V, low R and C | slow line at V_lo 686 MHz, 595 MHz at vctrl = 0 | range_low at most 600 MHz |
+
+At ss and -40 °C the control devices have the least overdrive, and the starved part of the delay grows by 335 ps
+against the ss corner at 125 °C. At ff and 125 °C V_lo lies below the control NMOS's zero temperature coefficient
+point, so its current rises with temperature. The lines bench stops at both crossings (no complete edge in its first
+pass at ss, no settling to read at a lock point on the flat foot of the curve at ff), and the figures come from a
+copy of the bench that runs through. The PFD's block bench at ss and -40 °C (schematic, run
+/work/runs/s5/cross/pfd_transfer_ss_n40C_1v71) pairs UP 666 ps with DN 144 ps at D = 0.4T, a case outside the window
+where the PFD arms in the loop. These stay listed (rows crossing_range and crossing_pfd_arming in the pending
+list), since a mend would move the main corners, where range_high at ss has 4 % of margin.
+
 ### Schematic, before the layout
 
 The same bench on the schematic with estimated wire loads, before the stage was resized for the drawn wire (runs of
-those cells in /work/runs/line/b7_<corner>). The tuning curves of both lines at the three corners in
-`plots/tuning_curves.png` (`make tuning`, from the `dline_sweep` block bench) are of this schematic.
+those cells in /work/runs/line/b7_<corner>).
 
 | figure | fast tt | fast ss | fast ff | slow tt | slow ss | slow ff | target |
 |---|---|---|---|---|---|---|---|
@@ -420,6 +456,38 @@ with the attempts on the row. The Icarus reset test (`make reset`) leaves no out
 unknown after reset (unknown_outputs 0, 65 checks). Verilator's lint with -Wall is clean, and Yosys infers no
 latch (773 cells, 125 flip-flops).
 
+
+### Logic implementation
+
+`flow/flow.py` (the `flow` bench, `make flow`) takes `rtl/dll_ctrl.sv` through the kit's stock OpenROAD flow on
+sky130hd and then times the routed layout itself. The flow repairs two corners at once, the slow Liberty
+(ss, 100 °C, 1.60 V) and the fast one (ff, -40 °C, 1.95 V), with 0.1 ns of hold margin. The kit has no standard-cell
+view at 125 °C and 1.71 V, so these two corners, whose supplies lie outside 1.71 to 1.89 V, bracket the
+specification's range. clk_div is constrained at 9 ns, 10 % faster than the 100 MHz of an 800 MHz reference, with
+0.2 ns of setup and 0.05 ns of hold uncertainty. After clock tree synthesis the SDC is read again with the tree
+built and timing is repaired then, so port delays count from the tree. The eight asynchronous inputs and rst_n reach
+their synchronisers within 3 ns (`set_max_delay -ignore_clock_latency`) and carry no hold check. The register port
+has 3.0 ns of input and 2.5 ns of output delay from the mean clock arrival, our own budget for a host on clk_div.
+
+The bench reads `6_final.odb` and its SPEF in one OpenROAD session for each corner, with only that corner's Liberty
+loaded, a propagated clock and a 5 % derate early and late on cells and nets. The route violations are counted in the
+detailed router's DRC report and must equal its metrics. The stock flow's LVS step is not run.
+
+| figure | slow | fast | limit |
+|---|---|---|---|
+| route_violations | 0 | | 0 |
+| setup slack | 0.261 ns | 2.261 ns | at least 0 |
+| hold slack | 0.367 ns | 0.142 ns | at least 0 |
+| derate | 5 % | 5 % | at least 5 % |
+
+The worst setup path runs from reg_addr to reg_rdata through the combinational read multiplexer, port to port. The
+worst hold path is the second stage of a synchroniser at the fast corner. Synthesis gives 717 cells with 127
+flip-flops (7196 µm²), and the routed block is 18 530 µm² at 40 % core utilisation. The single tie cell keeps one
+site clear on either side, because its nitride cut breaks npc.2 beside some neighbours. These figures are from the
+routed layout of the logic (run /work/runs/s5/flow/sim2, `signoff sim ... flow`, 325 s of CPU on 2 cores), and the
+plot `plots/layout_dll_ctrl.png` (`make flow_plot`) is of the same run.
+
+![dll_ctrl routed](plots/layout_dll_ctrl.png)
 ## Model
 
 The phase-domain model (`doc/model.md`) is fitted at each corner to block simulations of the present cells and runs
