@@ -8,7 +8,7 @@ PDK_ROOT ?= /opt/pdk
 PYTHON_EXE ?= /opt/eda/bin/python3
 LAYOUT_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: layout layout_plot loop transients ringing lines tuning regions kick block steps logic reset params flow flow_plot test unit signoff
+.PHONY: layout layout_plot loop transients ringing lines tuning regions kick block steps logic reset params flow flow_plot jitter phase_noise test unit signoff
 
 loop:
 	signoff sim $(CONFIG) loop --corner $(CORNER)
@@ -34,6 +34,16 @@ tuning: layout
 	  signoff sim benches/blocks/tuning.toml dline_sweep --corner $$corner --out $(TUNING)/$$corner || exit 1; \
 	done
 	python3 benches/plot_lines.py $(TUNING) $(PLOTS)/tuning_curves.png
+
+# The random-jitter estimate at one corner, and the phase-noise plot from the three corners.
+jitter:
+	signoff sim $(CONFIG) jitter --corner $(CORNER)
+
+phase_noise: layout
+	for corner in $(CORNERS); do \
+	  signoff sim $(CONFIG) jitter --corner $$corner --out $(RUNS)/jitter/$$corner -j 2 || exit 1; \
+	done
+	python3 benches/jitter.py --plot $(foreach c,$(CORNERS),$(RUNS)/jitter/$(c)/spec/jitter/$(c)/phase_noise.csv) $(PLOTS)/phase_noise.png
 
 # Design review benches, outside CI: the AFLC decode driven by the line, and the calibration kick.
 regions kick:

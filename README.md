@@ -22,13 +22,24 @@ clean in DRC and LVS, and every bench that uses the line simulates its extracted
 
 ## Results
 
-Only `SIGNOFF PASS` from the sign-off command is signed off. The verdict today is `SIGNOFF OPEN` for snetapclock and
-`SIGNOFF PASS` for the drawn line pair alone: every row below that is not met at every corner it names, and every
-part not built yet, stands in `signoff/pending` with its figure. A row met at tt but missed at another corner is
-pending. Every figure that involves the line comes from Magic's extraction of the drawn pair, with the other blocks
-as schematics (junction areas and estimated wire loads). Model figures come from the phase-domain model fitted to
-block simulations at that corner. The figures are from the CI run of commit 4184216 (/work/runs/ci4, a clean clone
-run by `.ci/run` with an empty HOME); the schematic figures before the layout are in the datasheet.
+Only `SIGNOFF PASS` from the sign-off command is signed off, and snetapclock is not signed off. With the release
+bars, `signoff run signoff/snetapclock.toml --release` ends in
+
+    SIGNOFF FAIL snetapclock (not signed off): 0 passed; failed: spec, faults; not applicable: lock, logic, liberty, arcs, reference, rebuilt, goals
+
+and `signoff run signoff/dline_pair.toml --release` ends in
+
+    SIGNOFF PASS dline_pair: 5 passed; not applicable: lock, lef, rebuilt, goals
+
+Without `--release`, as CI runs it, snetapclock ends in `SIGNOFF OPEN`: every check that fails is on the pending
+list, 18 of the 28 rows are met and ten are not, and the planted comparator fault is open. Every row below that is
+not met at every corner it names stands in `signoff/pending` with its figure and the note that records the attempts
+on it. A row met at tt but missed at another corner is pending. Every figure that involves the line comes from
+Magic's extraction of the drawn pair, with the other blocks as schematics (junction areas and estimated wire loads).
+Model figures come from the phase-domain model fitted to block simulations at that corner. The random jitter is an
+estimate. The figures are from the release run of commit aef7aae (/work/runs/rel1, `signoff run --release` on a
+clean clone), and equal those the CI run /work/runs/ci4 of commit 4184216 gave for every row both have. The
+schematic figures before the layout are in the datasheet.
 
 | row | limit | tt | ss | ff | bench, source | status |
 |---|---|---|---|---|---|---|
@@ -38,22 +49,43 @@ run by `.ci/run` with an empty HOME); the schematic figures before the layout ar
 | pair_fast_reach (dline_pair alone) | at least 800 MHz | 886.7 MHz | 855.8 MHz | 935.2 MHz | `pair`, extracted | met |
 | lock_tt, lock | 1 | 1 | 1 | 1 | `loop`, extracted | met |
 | static_phase_error | at most 50 ps | 19.7 ps | 29.3 ps | 21.9 ps | `loop`, extracted | met |
-| power | at most 6 mW at tt | 6.453 mW | 6.11 mW | 6.76 mW | `loop`, extracted | pending |
+| power | at most 6 mW at tt | 6.453 mW | 6.11 mW | 6.76 mW | `loop`, extracted | missed at tt |
 | supply_ripple | at most 8 ps | 4.83 ps | 5.51 ps | 3.18 ps | `ripple`, extracted | met |
-| phase_spacing | at most 15 ps, 20 samples | 24.2 ps (8.8 to 24.2, 15 over) | | | `spacing`, extracted | pending |
+| phase_spacing | at most 15 ps, 20 samples | 24.2 ps (8.8 to 24.2, 15 over) | | | `spacing`, extracted | missed |
 | phase_spacing_stretch | at most 8 ps (stretch) | 24.2 ps | | | `spacing`, extracted | printed |
+| random_jitter | at most 4 ps rms, estimate | 1.76 ps | 1.61 ps | 1.75 ps | `jitter`, extracted line, model loop | met |
 | pole_slowest | f_ref/f_pole at most 50 | 49.8 | 43.4 | 4.23 | `model`, model of the drawn line | met (0.2 of margin at tt) |
-| pole_fastest | f_ref/f_pole at least 12 | 26.2 | 22.2 | 1.87 | `model`, model of the drawn line | pending |
-| false_lock | 0 | 18 | 18 | 31 | `model`, model of the drawn line | pending |
+| pole_fastest | f_ref/f_pole at least 12 | 26.2 | 22.2 | 1.87 | `model`, model of the drawn line | missed at ff |
+| false_lock | 0 | 18 | 18 | 31 | `model`, model of the drawn line | missed |
 | false_lock_sweep | at least 30 starts | 32 | 32 | 32 | `model`, model of the drawn line | met |
 | lock_time | at most 2 µs | 1.47 µs | 1.65 µs | 1.58 µs | `model`, model of the drawn line | met |
-| model_agreement | at most 20 % | 10.7 % | 28.7 % | 24.2 % | `agreement`, model against the transistors | pending |
-| logic_bench | 0 failures | 78 of 157 runs | | | `logic`, RTL around the model fitted to the drawn pair | pending |
+| model_agreement | at most 20 % | 10.7 % | 28.7 % | 24.2 % | `agreement`, model against the transistors | missed at ss and ff |
+| logic_bench | 0 failures | 78 of 157 runs | | | `logic`, RTL around the model fitted to the drawn pair | missed |
 | logic_reset | 0 unknown outputs | 0 | | | `reset`, RTL in Icarus | met |
-| random_jitter | | not built | | | comes with the flow | pending |
-| logic_routed, logic_setup, logic_hold, logic_derate | | not built | | | the logic has not been through the flow | pending |
+| logic_routed | 0 violations | 0 | | | `flow`, routed logic | met |
+| logic_setup | at least 0, slow and fast | 0.261 ns | | | `flow`, routed logic | met |
+| logic_hold | at least 0, slow and fast | 0.142 ns | | | `flow`, routed logic | met |
+| logic_derate | at least 5 % | 5 % | | | `flow`, routed logic | met |
 
-The project's own rows for the line's budgets, from `lines` on the extracted pair (the same CI run):
+The flow rows are judged once: the `flow` bench times the routed logic at the slow Liberty corner (ss, 100 °C,
+1.60 V) and the fast one (ff, -40 °C, 1.95 V) itself, and prints the worse slack of the two. Setup is 0.261 ns at
+slow and 2.261 ns at fast, hold 0.367 ns at slow and 0.142 ns at fast.
+
+### Unmet rows
+
+Each stands in `signoff/pending` with its best figure, and its note records the attempts on it.
+
+| row | best figure | reason | note |
+|---|---|---|---|
+| power | 6.453 mW at tt | the line stage, widened for the drawn wire, draws about 0.8 mA more through the regulator | power-extracted-line |
+| phase_spacing | 24.2 ps | the kit's threshold spread on the short starving devices and the tap gates | dline-phase-spacing-mismatch |
+| pole_fastest | 1.87 at ff | no kick reaches 8T/7 within the line's edge limit at ff, so calibration ends at code 7, where the PFD's charge near zero gives a loop gain near 1 | model-loop-gain-overshoot |
+| false_lock | 18, 18, 31 | starts that lock on the period with cal_fail set, because no kick reaches 8T/7 or the kick falls short of the loop's gain | model-false-lock-calibration |
+| model_agreement | 28.7 % at ss | the pump's charge in a cycle depends on several cycles before it, and the model has one charge per error | model-agreement |
+| logic_bench | 78 runs | the kick measures the pump's DC current while near zero error the PFD and pump deliver several times that, and some kicks or starts go beyond the line's edge limit | logic-bench-open-cases |
+
+The project's own rows for the line's budgets, from `lines` on the extracted pair (the same CI run). The four
+missed ones are pending as well:
 
 | row | budget | tt | ss | ff | status |
 |---|---|---|---|---|---|
@@ -72,20 +104,35 @@ current widened to 2.2 µm (fast) and 1.5 µm (slow) (ldo-line-current note).
 The line pair has its own configuration, `signoff/dline_pair.toml`, which judges the drawn pair alone: DRC in the
 kit's KLayout deck and Magic's full rules, LVS against `cells/dline_pair.spice`, the capacitance extraction and the
 row pair_fast_reach (the fast line at V_hi on vreg at 1.5 V, taps loaded as in dll_core). It ends in
-`SIGNOFF PASS` (CI run /work/runs/ci4): 886.7, 855.8 and 935.2 MHz at tt, ss and ff against at least 800 MHz,
+`SIGNOFF PASS` (release run /work/runs/rel1): 886.7, 855.8 and 935.2 MHz at tt, ss and ff against at least 800 MHz,
 4841 µm² and 1168 fF of wiring. A planted layout slip, the band script leaving out the last column's two dummy
 loads, is caught by LVS.
 
 ![dline_pair layout](doc/plots/layout_dline_pair.png)
 
-Four more planted faults are patches that `signoff run` applies to a copy. In CI run /work/runs/ci4 three were
-caught on the drawn pair: a loop capacitor drawn ten times too long (pole_slowest 155.7 at tt and 188.3 at ss against
-at most 50), the regulator's decoupling capacitor with a dropped digit (supply_ripple 974.8, 602 and 2612 ps at tt,
+Four more planted faults are patches that `signoff run` applies to a copy. In the release run /work/runs/rel1
+three were caught on the drawn pair: a loop capacitor drawn ten times too long (pole_slowest 155.7 at tt and 188.3
+at ss against at most 50), the regulator's decoupling capacitor with a dropped digit (supply_ripple 974.8, 602 and 2612 ps at tt,
 ss and ff against at most 8 ps; at ff the fast line loses edges), and the line select left without a reset value
 (logic_reset). The fourth, the comparator rule of the design review's case R4 taken out of the logic, takes the logic
 bench from 78 to 80 failures, but stays on the pending list until the bench passes without it. The regulator fault
 gave no figure at ss and ff in the CI run of commit 3ec4aaf, and the ripple bench now follows a line that loses
 edges (ripple-regulator-fault note).
+
+Other rows of the project's own stay open in the pending list with their figures: the loop's overshoot at the
+calibrated code (loop_ringing), the PFD and pump's charge near zero against their DC current (pfd_charge_gain), the
+pump's charge sharing (cpump_charge_sharing), the pump's and the PFD's power against their budgets (cpump_power,
+pfd_power), two crossings of the ranges (crossing_range, crossing_pfd_arming) and the CPU time of CI (ci_cpu). At ss,
+-40 °C the fast line reaches only 593 MHz at V_hi, and at ff, 125 °C and 1.71 V the slow line runs at 686 MHz at
+V_lo. Both crossings were run once on the extracted pair outside CI and are listed, not mended (corners-crossings
+note). The pump's power and the PFD's charge near zero each have three attempts on the schematic at tt
+(cpump-power and model-pfd-charge-gain notes). Taking the pump's split branches out meets 0.5 mW (0.464 to 0.484 mW
+at code 7) and lowers the charge gain to 1.9 to 2.4 times I_cp, but it was run at tt alone and not in the loop, so
+it is not in this release. The loop's ringing and the crossings have no recorded attempts.
+
+The plots in `doc/plots` are the tuning curves of both lines at every corner and the lock transient at every corner
+(both on the extracted pair), the phase noise by source (the jitter estimate), and the layouts of the line pair and
+of the routed logic.
 
 The datasheet (`doc/datasheet.md`) has every block, line, loop, logic and model figure with its run, and the design
 review (`doc/design_review.rst`) the test that covers each finding. `doc/notes/` keeps a note for each design failure
@@ -94,11 +141,14 @@ met on the way and for each attempt at a row still missed.
 ## Commands
 
 The project needs `signoff` (the sign-off command, which judges every row), ngspice 45, Magic, Netgen, KLayout,
-Verilator, Icarus Verilog, g++, the sky130A kit under `$PDK_ROOT`, GNU make and Python 3 with the packages in
+Verilator, Icarus Verilog, g++, OpenROAD, Yosys and the OpenROAD flow scripts under `$FLOW_HOME` (default
+`/opt/orfs/flow`), the sky130A kit under `$PDK_ROOT`, GNU make and Python 3 with the packages in
 `requirements.txt`. `.ci/run`
 installs what it can and stops with a message for a tool it cannot. Since the benches simulate the drawn pair it
-took 51 minutes on 8 cores in CI run /work/runs/ci4, with 16 059 s of CPU as the benches count it, far more than
-the 180-minute CPU budget (ci-cpu-time note, row ci_cpu); it prints each bench's CPU time at the end.
+takes about an hour on 8 cores. The release run /work/runs/rel1 took 49 minutes on 8 cores beside two block
+simulations and counted 14 639 s of CPU as the benches count it (CI run /work/runs/ci4, 51 minutes and 16 059 s),
+far more than the 180-minute CPU budget (ci-cpu-time note, row ci_cpu). `.ci/run` prints each bench's CPU time at
+the end.
 
 ```sh
 make loop    # closed transistor loop at tt, both lines; prints lock and phase error, writes build/lock_transient_tt.png
@@ -110,7 +160,9 @@ make test    # unit tests, then signoff run on every configuration in signoff/ a
 designing: `make lines`, `make logic`, `make reset`, `make params`
 (refits the model's parameter files, which the logic bench reads), `make regions`, `make kick`, `make ringing`,
 `make block BENCH=pfd_transfer CORNER=ss_125C_1v71`, `make steps` (the loop with behavioural blocks swapped for
-transistors one at a time), `make tuning` and `make transients` (the plots in `doc/plots`).
+transistors one at a time), `make jitter`, and `make flow` (the logic through the OpenROAD flow, into `build/flow`).
+`make tuning`, `make transients`, `make phase_noise`, `make layout_plot` and `make flow_plot` draw the plots in
+`doc/plots`.
 
 ## Contents
 
@@ -118,8 +170,9 @@ transistors one at a time), `make tuning` and `make transients` (the plots in `d
 |---|---|
 | `cells/` | one SPICE subcircuit a block, and `dll_core.spice`, which joins them |
 | `layout/` | the Magic scripts that draw dline_pair (`make layout`), and the plot script |
-| `benches/` | the sign-off benches (`lines`, `loop`, `ripple`), the review benches (`regions`, `kick`, `ringing`), the measurement code; `benches/blocks/` the block benches; `benches/loop_steps/` the loop from behavioural blocks to transistors |
+| `benches/` | the sign-off benches (`lines`, `loop`, `ripple`, `spacing`, `jitter`), the review benches (`regions`, `kick`, `ringing`), the measurement code; `benches/blocks/` the block benches; `benches/loop_steps/` the loop from behavioural blocks to transistors |
 | `rtl/`, `tb/` | dll_ctrl, its Verilator bench and its Icarus reset test |
+| `flow/` | the OpenROAD flow of dll_ctrl (configuration, SDC, hooks) and the `flow` bench that times its routed layout |
 | `model/` | the phase-domain model, its fit to the block benches, its parameter files and the agreement bench |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | datasheet, design review table, model description, design notes and plots |

@@ -369,6 +369,49 @@ run at the highest code calibration can keep (`make ringing`, tt, code 7 on both
 error in the hold is 32.3 ps. That is the ringing the design review's case W1 warned of, and it stays open with the
 line's lag. The lock transients at the three corners are in `plots/lock_transient.png` (`make transients`).
 
+## Random jitter
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the random jitter is an
+estimate, made by the `jitter` bench on the extracted pair at each corner. The fast line runs on its regulator at
+800 MHz with vctrl at D = T. One transient of two decks carries 49 small charge kicks (a few fC) on the two rail
+nodes of stage 4, the mid node and output of the CLK8 buffer and the same of the obs8 buffer, and each kick's shift of
+the next CLK8 or obs8 edge, against a cubic through the unkicked edges one and three periods away, gives that node's
+impulse sensitivity. `.noise` at the switching bias points gives each node's noise current, split by device into
+flicker and white: one line stage, the line's V-to-I control, both buffers, the regulator with its bias, and the
+pump with its bias at every code, running and idle. The pump's white noise counts by the reset pulse's share of the
+period. The loop is taken at the reference rate with its gain a = K_DL·I/C from the fitted model: the loop
+high-passes the line's and the regulator's noise by (z - 1)/(z - 1 + a) and low-passes the pump's. Every code is
+evaluated, and the worst is reported. Python integrates each source's phase noise from 10 kHz to 400 MHz.
+
+| figure | tt | ss | ff | limit |
+|---|---|---|---|---|
+| random_jitter, rms at CLK8 (estimate) | 1.76 ps | 1.61 ps | 1.75 ps | at most 4 ps |
+| line: stages and control | 1.24 ps (0.62, 1.08) | 1.18 ps (0.70, 0.94) | 1.26 ps (0.49, 1.16) | |
+| regulator | 1.10 ps | 0.93 ps | 1.19 ps | |
+| pump | 0.53 ps | 0.48 ps | 0.15 ps | |
+| buffers | 0.21 ps | 0.32 ps | 0.17 ps | |
+| bias | 0.06 ps | 0.05 ps | 0.07 ps | |
+| worst code, loop gain a | 7, 0.138 | 7, 0.126 | 0, 0.116 | |
+| K_DL at the lock point | 861 ps/V | 662 ps/V | 960 ps/V | |
+| kick linearity (-q and 2q against q) | 7.3 % | 4.0 % | 15.8 % | |
+
+The line and the regulator give about nine tenths of the variance at every corner. The regulator's part is the
+thermal noise of its error amplifier's input pair on vreg (about 1.4e-15 V²/Hz at 10 MHz at tt), and the line's
+control part is the noise of its V-to-I replica. In the plot the buffers' and the stages' flicker lead below about
+200 kHz and the pump from there to about 10 MHz. The total peaks near 50 MHz, where the regulator's noise, passed by
+the loop above its bandwidth (about 18 MHz at tt), starts to roll off. These figures are from the `jitter` bench in
+the release run /work/runs/rel1 of commit aef7aae (extracted pair, the model's loop), 411 to 448 s of CPU a corner,
+and equal those of the CI run /work/runs/ci7 of the same commit and of the runs /work/runs/s5/jitter/final_<corner>
+(`signoff sim`). The plot `plots/phase_noise.png` shows the phase noise by source at tt with the totals at ss and
+ff, from the CI run /work/runs/ci7.
+
+The estimate leaves out the input buffer, the line's entry pass gates, the PFD's own timing noise, vreg noise on the
+1.5 stages ahead of CLK0 and the folding of noise above 400 MHz. It assumes the control's gain is shared equally by
+the pull-up and pull-down starving devices. The reading floor is about 0.55 ps a kick, and the buffer windows at ss
+end at 23 to 44 % of their peak, so the buffer share there reads somewhat low.
+
+![phase noise by source](plots/phase_noise.png)
+
 ## Logic
 
 dll_ctrl (`rtl/dll_ctrl.sv`) is synthesisable SystemVerilog clocked by clk_div, the reference divided by 8. After
@@ -484,8 +527,9 @@ The worst setup path runs from reg_addr to reg_rdata through the combinational r
 worst hold path is the second stage of a synchroniser at the fast corner. Synthesis gives 717 cells with 127
 flip-flops (7196 µm²), and the routed block is 18 530 µm² at 40 % core utilisation. The single tie cell keeps one
 site clear on either side, because its nitride cut breaks npc.2 beside some neighbours. These figures are from the
-routed layout of the logic (run /work/runs/s5/flow/sim2, `signoff sim ... flow`, 325 s of CPU on 2 cores), and the
-plot `plots/layout_dll_ctrl.png` (`make flow_plot`) is of the same run.
+routed layout of the logic in the release run /work/runs/rel1 of commit aef7aae (the `flow` bench, 268 s of CPU on
+2 cores), and equal those of the CI run /work/runs/ci7 and of run /work/runs/s5/flow/sim2 (`signoff sim`), whose
+layout `plots/layout_dll_ctrl.png` shows (`make flow_plot`).
 
 ![dll_ctrl routed](plots/layout_dll_ctrl.png)
 ## Model
@@ -521,3 +565,31 @@ cannot be kicked to 8T/7 at 800 MHz, and the PFD's charge near zero is several t
 calibrates with, so the kept code leaves the loop's gain above 1 and the fastest pole far outside its window. The
 notes model-false-lock-calibration, model-lock-time-line-switch, model-loop-gain-overshoot and model-agreement give
 the attempts on each missed row.
+
+## Sign-off
+
+`signoff run` judges every row of the specification at tt, ss and ff. snetapclock is not signed off. The release
+run /work/runs/rel1 of commit aef7aae (`signoff run --release` on a clean clone) ends in
+
+    SIGNOFF FAIL snetapclock (not signed off): 0 passed; failed: spec, faults; not applicable: lock, logic, liberty, arcs, reference, rebuilt, goals
+    SIGNOFF PASS dline_pair: 5 passed; not applicable: lock, lef, rebuilt, goals
+
+for the two configurations. Without `--release`, as CI runs it, snetapclock ends in `SIGNOFF OPEN`, because every
+check that fails is on the pending list. 18 of its 28 rows are met. The rows of the specification that stay missed,
+each with its best figure and the note that records the attempts:
+
+| row | best figure | limit | reason | note |
+|---|---|---|---|---|
+| power | 6.453 mW at tt (extracted) | at most 6 mW | the stage widened for the drawn wire draws about 0.8 mA more through the regulator | power-extracted-line |
+| phase_spacing | 24.2 ps (extracted, 20 samples) | at most 15 ps | the kit's threshold spread on the short starving devices and the tap gates | dline-phase-spacing-mismatch |
+| pole_fastest | 1.87 at ff (model) | at least 12 | calibration ends at code 7 at ff, where the PFD's charge near zero gives a loop gain near 1 | model-loop-gain-overshoot |
+| false_lock | 18, 18, 31 (model) | 0 | locks on the period with cal_fail set, because no kick reaches 8T/7 or the kick falls short of the loop's gain | model-false-lock-calibration |
+| model_agreement | 28.7 % at ss (model against the extracted loop) | at most 20 % | the pump's charge in a cycle depends on the cycles before it | model-agreement |
+| logic_bench | 78 of 157 runs (RTL around the model) | 0 | the kick sees the pump's DC current, not the PFD's charge near zero, and some kicks go beyond the edge limit | logic-bench-open-cases |
+
+The line's own budgets (edge limit, lag, rise and fall, current), the loop's ringing at code 7, the PFD's charge
+gain, the pump's charge sharing and power, the PFD's power, two crossings and the CPU time of CI are the project's own
+open rows, each with its figure in the pending list. The pump's power and the PFD's charge gain each have three
+attempts on the schematic at tt (cpump-power and model-pfd-charge-gain notes), and the loop's ringing and the two
+crossings have none. The planted fault that takes the comparator rule out of the logic stays open too, because the
+logic bench fails without it.

@@ -83,3 +83,8 @@ on 8 cores and counted 16 059 s: the loop 906 to 1356 s a corner, the agreement 
 732 s, the lines 505 to 654 s, the ripple 425 to 505 s, the 20 spacing samples 2552 s together, and the faults 2787 s
 (the model at three corners for the capacitor fault, the ripple at three corners for the regulator fault). No bench
 was made cheaper in this run, and the budget stays open.
+
+The release run of commit aef7aae (/work/runs/rel1, a clean clone, 8 cores, with two block simulations beside it)
+took 49 minutes and counted 14 639 s. It adds the jitter estimate (412 to 448 s a corner) and the logic's flow
+(268 s), and the spacing samples came to 2086 s against 2552 s in ci4 with the same figures. No bench was made
+cheaper, and the budget stays open.
