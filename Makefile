@@ -4,7 +4,9 @@ RUNS := build/signoff
 TUNING := build/tuning
 PLOTS := doc/plots
 
-PDK_ROOT ?= /opt/pdk
+# The kit's magicrc finds the technology through PDK_ROOT, so it is exported for a bare environment.
+export PDK_ROOT ?= /opt/pdk
+export FLOW_HOME ?= /opt/orfs/flow
 PYTHON_EXE ?= /opt/eda/bin/python3
 LAYOUT_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
