@@ -37,7 +37,7 @@ def loop_gain(line_gain, code):
     return line_gain * (code + 1) * PUMP_UNIT / LOOP_CAPACITANCE
 
 
-def transient(stop, period, probes):
+def transient(stop, period, probes, steps=50):
     """Control block of a run: the transient, its probes written to wave.txt, and the point count."""
     return f"""
 {SOLVER}
@@ -45,7 +45,7 @@ def transient(stop, period, probes):
 .control
 set numdgt=12
 option method=trap
-tran 1p {stop:.6g} 0 {period / 50:.6g}
+tran 1p {stop:.6g} 0 {period / steps:.6g}
 set wr_singlescale
 set wr_vecnames
 wrdata wave.txt {probes}

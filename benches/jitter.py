@@ -8,6 +8,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
 
+import core  # noqa: E402
 import fit  # noqa: E402
 import measure  # noqa: E402
 import ngrun  # noqa: E402
@@ -118,24 +119,16 @@ def kick_body(vdd, vctrl, preload, kicks, stop, probes):
     return f"""{spacing.line_on_regulator(vdd, vctrl, preload)}
 * KICKS
 {kick_sources(kicks)}
-
-.control
-set numdgt=12
-option method=trap klu
-tran 1p {stop:.6g} 0 {PERIOD / KICK_STEPS_PER_PERIOD:.6g}
-set wr_singlescale
-set wr_vecnames
-wrdata wave.txt {probes}
-let points = length(time)
-echo "points = $&points"
-.endc
-"""
+{core.transient(stop, PERIOD, probes, KICK_STEPS_PER_PERIOD)}"""
 
 
-def noise_runs(runs):
-    """Control lines for .noise runs, each writing its spectra; runs holds (file, output node, input source)."""
+def noise_runs(runs, before=None):
+    """Control lines for .noise runs, each writing its spectra; runs holds (file, output node, input source), and
+    before, where given, the control lines that go ahead of each run."""
     text = []
     for number, (name, output, source) in enumerate(runs):
+        if before:
+            text += before[number]
         text += [f"noise v({output}) {source} {NOISE_SWEEP}", f"setplot noise{2 * number + 1}",
                  f"wrdata {name}.txt all"]
     return "\n".join(text)
@@ -209,12 +202,6 @@ def supply_noise_body(vdd, vctrl, line_current, vmid):
         alters.append([f"alter vcode{bit} dc = {vdd if code >> bit & 1 else 0}" for bit in range(3)]
                       + [f"alter vup dc = {level}", f"alter vdn dc = {level}",
                          f"alter vupb dc = {vdd - level}", f"alter vdnb dc = {vdd - level}"])
-    control = []
-    for number, (name, output, source) in enumerate(runs):
-        if number:
-            control += alters[number - 1]
-        control += [f"noise v({output}) {source} {NOISE_SWEEP}", f"setplot noise{2 * number + 1}",
-                    f"wrdata {name}.txt all"]
     start, half = 0.2e-9, PERIOD / 2 - 40e-12
     return f"""
 * REGULATOR
@@ -264,7 +251,7 @@ meas tran dn_fall when v(dn_pfd)={vdd / 2} td=6.4n fall=1
 let up_width = up_fall - up_rise
 let dn_width = dn_fall - dn_rise
 print up_width dn_width
-{chr(10).join(control)}
+{noise_runs(runs, [[]] + alters)}
 .endc
 """
 

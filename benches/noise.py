@@ -36,14 +36,6 @@ def kick_shift(edges, target, period, tolerance=0.25):
     return edges[index] - reference
 
 
-def crossing_before(crossings, moment, span):
-    """The last crossing in (moment - span, moment], or an error when there is none."""
-    inside = [time for time in crossings if moment - span < time <= moment]
-    if not inside:
-        raise MeasureError(f"no crossing within {span:g} s before {moment:g} s")
-    return inside[-1]
-
-
 def isf_integrals(phases, sensitivities):
     """(integral of g, integral of g squared) over the kick phase, g in seconds per coulomb.
 

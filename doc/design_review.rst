@@ -4,8 +4,9 @@ Design review
 Reviewers who had only the specification, the plan and the limits read the plan three times. The first read found
 L1 to L5, B1 to B5, O1 and O2, and the plan was changed before design. The second read, without simulation, gave R1
 to R5. The third read took in the first transistor loop and gave W1 to W7 and N1 to N4. Each case below names the
-test or run that covers it now, and says plainly where that run misses. Every transistor figure is from the
-schematic, with junction areas and estimated wire loads; no layout is extracted yet. "Model" figures come from the
+test or run that covers it now, and says plainly where that run misses. A transistor figure is from the
+schematic, with junction areas and estimated wire loads, unless it names the extracted pair (Magic's extraction of
+the drawn line pair, the other blocks as schematics). "Model" figures come from the
 phase-domain model fitted at the corner. Corners are tt, ss (1.71 V, 125 °C) and ff (1.89 V, -40 °C).
 
 Open items stand in ``signoff/pending``, each with its figure.
@@ -120,7 +121,8 @@ First and second reads
      - Every edge carried up to D = 1.4T at both duties, and an edge monitor (edge_div and the logic) that resets
        vctrl to VMID when edges stop.
      - Still open. ``lines`` row line_edge_limit: 1.25T at tt, 1.17T at ss and 1.12T at ff, the worse
-       line and duty, against 1.4T (line-edge-limit note, ten attempts).
+       line and duty, against 1.4T (line-edge-limit note, ten attempts); 1.24T, 1.22T and 1.17T on the extracted
+       pair (release run /work/runs/rel1).
        ``edge_div_run`` shows edge_clk on a live line and none on a dead one; the logic bench's R2 cases (a dead
        line, a line that passes half its edges) recover through the edge monitor.
    * - R3
@@ -157,7 +159,8 @@ Third read: the first transistor loop
      - The delay lags vctrl by about two reference periods, and the lock transient overshoots.
      - serious
      - Faster starving control; the model carries the measured lag.
-     - Open. ``lines`` row line_lag: 2.1 to 3.0 ns against 1.25 ns (line-control-lag note, thirteen attempts).
+     - Open. ``lines`` row line_lag: 2.1 to 3.0 ns against 1.25 ns (line-control-lag note, thirteen attempts);
+       4.65 to 5.61 ns on the extracted pair, whose stage is 1.5 times wider (release run /work/runs/rel1).
        ``loop`` prints the overshoot (12 to 21 % at tt, ss and ff); ``make ringing`` runs the loop at the highest code
        calibration can keep (code 7 on both lines at tt: it locks, but overshoots 34 and 38 % and swings 6 and 11 times beyond
        ±5 ps, so the ringing is not gone).

@@ -143,12 +143,6 @@ def test_linearity_error_of_reversed_and_doubled_kicks():
         noise.linearity_error(0.0, [1.0])
 
 
-def test_crossing_before_picks_the_last_one_in_the_span():
-    assert noise.crossing_before([1.0, 2.0, 3.0, 4.0], 3.5, 2.0) == 3.0
-    with pytest.raises(MeasureError):
-        noise.crossing_before([1.0, 2.0], 3.5, 1.0)
-
-
 # SPECTRA
 
 def test_block_spectra_split_white_and_flicker_by_instance():
