@@ -25,10 +25,16 @@ BAND_CYCLES = 10
 # Each line is locked at its own end of the specification's range, and its band ends are taken at the period it would
 # lock to there. The first guesses only start the period search.
 LINES = {
-    "fast": {"sel_fast": 1, "lock": 800e6, "guess": {"lo": 2.1e-9, "mid": 1.55e-9, "hi": 1.15e-9}},
-    "slow": {"sel_fast": 0, "lock": 600e6, "guess": {"lo": 2.7e-9, "mid": 1.95e-9, "hi": 1.4e-9}},
+    "fast": {"sel_fast": 1, "lock": 800e6, "edges_at_lock": True,
+             "guess": {"lo": 2.1e-9, "mid": 1.55e-9, "hi": 1.15e-9}},
+    "slow": {"sel_fast": 0, "lock": 600e6, "edges_at_lock": False,
+             "guess": {"lo": 2.7e-9, "mid": 1.95e-9, "hi": 1.4e-9}},
 }
 DUTIES = (0.45, 0.55)
+
+# A first-pass point that carries no complete edge is run again at a period this much longer, at most this often.
+FIRST_RETRIES = 3
+FIRST_STRETCH = 1.4
 
 # KLU gives the same time points as the default solver on these decks, in 60 to 90 % of its CPU time.
 SOLVER = ".options klu"
@@ -58,6 +64,10 @@ xbuf vdd 0 t0 t1 t2 t3 t4 t5 t6 t7 t8 clk0 clk1 clk2 clk3 clk4 clk5 clk6 clk7 cl
 """
 
 CLOCKS = " ".join(f"v(clk{n})" for n in range(TAPS))
+
+
+class NoCompleteEdge(MeasureError):
+    """A run in which no edge got through every tap."""
 
 
 def thresholds_body(vdd):
@@ -164,7 +174,7 @@ def timing(folder, tag, vdd, period, settle, launch=None):
     rises = measure.edge_chains(rising, settle, limit)
     falls = measure.edge_chains(falling, settle, limit)
     if not rises or not falls:
-        raise MeasureError(f"{folder / tag}: no complete edge through the taps after {settle:g} s")
+        raise NoCompleteEdge(f"{folder / tag}: no complete edge through the taps after {settle:g} s")
     rise, fall = rises[-1], falls[-1]
     if launch is not None:
         rise = min(rises, key=lambda chain: abs(chain[0] - launch))
@@ -234,6 +244,38 @@ def rail_rise_fall(table, name, vdd_line, period):
     return rise, fall
 
 
+def read_first(folder, points, vdd):
+    """Delays of first-pass points, and the points without a complete edge again at a longer period."""
+    delays, again = {}, []
+    for point in points:
+        tag, control, period = point[:3]
+        try:
+            delays[tag] = timing(folder, tag, vdd, period, period / 2)["delay"]
+        except NoCompleteEdge:
+            again.append((tag, control, period * FIRST_STRETCH) + tuple(point[3:]))
+    return delays, again
+
+
+def lock_side(period, d_vlo, d_vhi):
+    """Where a line's lock period lies against its band: "below V_lo", "above V_hi", or None inside the window."""
+    if not 0 < d_vhi < d_vlo:
+        raise MeasureError(f"band ends out of order: {d_vhi:g} s at V_hi, {d_vlo:g} s at V_lo")
+    if not period > 0:
+        raise MeasureError(f"lock period {period:g} s is not positive")
+    if period > d_vlo:
+        return "below V_lo"
+    if period < d_vhi:
+        return "above V_hi"
+    return None
+
+
+def pair_figure(figures, key, pick, left_out):
+    """The worse line's figure under key, or None when a line's run for it was left out; any other gap fails."""
+    if any(name in left_out for name in figures):
+        return None
+    return measure.worst_of_lines(figures, key, pick)
+
+
 def run_line_points(corner, vdd, jobs):
     """jobs: (folder name, line, points, options). Decks run side by side, two at a time."""
     decks = []
@@ -265,24 +307,45 @@ def main():
     if not 0.3 < v_lo < v_mid < v_hi < vdd:
         raise MeasureError(f"comparator thresholds out of order: {v_lo:.3f} {v_mid:.3f} {v_hi:.3f}")
     voltages = {"lo": v_lo, "mid": v_mid, "hi": v_hi}
+    ngrun.report("v_lo", v_lo)
+    ngrun.report("v_hi", v_hi)
+    ngrun.report("vmid", v_mid)
+    ngrun.report("vreg", levels["vreg"])
 
-    # FIRST PASS AT THE GUESSED PERIODS
-    jobs = []
+    # FIRST PASS FROM THE GUESSED PERIODS
+    # The guesses are too short where the line is slow (ss, cold), and a run of three periods then ends before any
+    # edge has passed every tap. Such points run again at longer periods.
+    waiting = {}
     for name, line in LINES.items():
-        first = [(tag, voltage, line["guess"][tag], 0.5, 3, (), None) for tag, voltage in voltages.items()]
-        first.append(("zero", 0.0, 3.5e-9, 0.5, 3, (), None))
-        jobs.append((f"{name}_first", line, first, {"preload": 400e-6}))
-    results = run_line_points(corner, vdd, jobs)
-    cpu += sum(result.cpu_seconds for result in results)
-    points += sum(len(job[2]) for job in jobs)
-    first, current, vreg_line, static = {}, {}, {}, {}
-    for (name, line), result, job in zip(LINES.items(), results, jobs):
-        vreg_line[name] = result.figures["vreg_line"]
-        static[name] = result.figures["static_ua"]
-        first[name], current[name] = {}, {}
-        for tag, _, period, _, _, _, _ in job[2]:
-            first[name][tag] = timing(result.log.parent, tag, vdd, period, period / 2)["delay"]
-            current[name][tag] = result.figures[f"ireg_{tag}_ua"]
+        waiting[name] = [(tag, voltage, line["guess"][tag], 0.5, 3, (), None) for tag, voltage in voltages.items()]
+        waiting[name].append(("zero", 0.0, 3.5e-9, 0.5, 3, (), None))
+    first = {name: {} for name in LINES}
+    current, vreg_line, static = {name: {} for name in LINES}, {}, {}
+    for attempt in range(FIRST_RETRIES + 1):
+        suffix = f"_retry{attempt}" if attempt else ""
+        names = [name for name in LINES if waiting[name]]
+        if not names:
+            break
+        jobs = [(f"{name}_first{suffix}", LINES[name], waiting[name], {"preload": 400e-6}) for name in names]
+        results = run_line_points(corner, vdd, jobs)
+        cpu += sum(result.cpu_seconds for result in results)
+        points += sum(len(job[2]) for job in jobs)
+        for name, job, result in zip(names, jobs, results):
+            if name not in vreg_line:
+                vreg_line[name] = result.figures["vreg_line"]
+                static[name] = result.figures["static_ua"]
+            delays, waiting[name] = read_first(result.log.parent, job[2], vdd)
+            first[name].update(delays)
+            for tag in delays:
+                current[name][tag] = result.figures[f"ireg_{tag}_ua"]
+            for tag, _, period, *_ in waiting[name]:
+                if attempt < FIRST_RETRIES:
+                    print(f"note: {name} line, {tag} point: no complete edge, run again at {period * 1e9:.3f} ns")
+    for name in LINES:
+        if waiting[name]:
+            tags = ", ".join(point[0] for point in waiting[name])
+            raise MeasureError(f"{name} line, first pass: no complete edge at {tags} after {FIRST_RETRIES} "
+                               f"longer periods")
 
     # BAND ENDS AT THEIR OWN PERIOD, K_DL AND THE UNSTARVED FLOOR
     jobs = []
@@ -303,7 +366,7 @@ def main():
     cpu += sum(result.cpu_seconds for result in results)
     points += sum(len(job[2]) for job in jobs)
 
-    figures = {}
+    figures, curves = {}, {}
     for (name, line), band, floor, band_job in zip(LINES.items(), results[:2], results[2:], jobs[:2]):
         delay, measured = {}, {}
         periods = {tag: period for tag, _, period, _, _, _, _ in band_job[2]}
@@ -324,6 +387,7 @@ def main():
         if min(gains.values()) <= 0:
             raise MeasureError(f"{name} line: the delay does not fall with vctrl at a threshold")
         rise, fall = rail_rise_fall(measured["hi_m"]["table"], name, vreg_line[name], delay["hi"])
+        curves[name] = [(0.0, first[name]["zero"])] + [(voltages[tag], delay[tag]) for tag in voltages]
         figures[name] = {
             "d_vlo_ps": delay["lo"] / PS, "d_vmid_ps": delay["mid"] / PS, "d_vhi_ps": delay["hi"] / PS,
             "d_floor_ps": floor_delay / PS, "starved_share": 1 - floor_delay / delay["hi"],
@@ -335,17 +399,45 @@ def main():
             "d_zero_ps": first[name]["zero"] / PS,
             "rise_fall_pct": 100 * measure.worst_mismatch([rise], [fall]),
             "tap_rise_fall_pct": 100 * measure.worst_mismatch(measured["hi_m"]["rise"], measured["hi_m"]["fall"]),
-            "curve": [(0.0, first[name]["zero"])] + [(voltages[tag], delay[tag]) for tag in voltages],
         }
+
+    # BAND FIGURES
+    for name in LINES:
+        ngrun.report(f"{name}_vreg_line", vreg_line[name])
+        for key, value in figures[name].items():
+            ngrun.report(f"{name}_{key}", value)
+    fast, slow = figures["fast"], figures["slow"]
+    ngrun.report("slow_fmin_mhz", 1e6 / slow["d_vlo_ps"])
+    ngrun.report("fast_fmax_mhz", 1e6 / fast["d_vhi_ps"])
+    ngrun.report("overlap_pct", 100 * (fast["d_vlo_ps"] / slow["d_vhi_ps"] - 1))
+    for key, pick in (("starved_share", min), ("kdl_ratio", max), ("rise_fall_pct", max)):
+        ngrun.report(key, measure.worst_of_lines(figures, key, pick))
+
+    # LOCK POINTS
+    # Outside [V_lo, V_hi] a comparator trips and the logic leaves the line, so no lock is held there and the runs
+    # at that lock point would measure a state the loop never reaches.
+    locking = {}
+    for name, line in LINES.items():
+        band = figures[name]
+        side = lock_side(1 / line["lock"], band["d_vlo_ps"] * PS, band["d_vhi_ps"] * PS)
+        if side is None:
+            locking[name] = line
+            continue
+        runs = "lag, line current and edge runs" if line["edges_at_lock"] else "lag and line current runs"
+        absent = "lag_ns, vreg_current_ua and edge_limit" if line["edges_at_lock"] else "lag_ns and vreg_current_ua"
+        print(f"note: {name} line: its {line['lock'] / 1e6:.0f} MHz lock point lies {side}, outside the comparator "
+              f"window (the line spans {1e6 / band['d_vlo_ps']:.1f} to {1e6 / band['d_vhi_ps']:.1f} MHz between "
+              f"the thresholds), where the logic would switch lines, so the {runs} at that lock point are not run "
+              f"and {absent} are not printed")
 
     # EDGES, CONTROL LAG AND LINE CURRENT
     # Each edge run ramps vctrl down from D = 1.1 T to D = 1.6 T over six periods, so one run finds the D/T at
     # which the first edge is lost. The lag run lets the bias of the line settle for eight periods before its step.
-    jobs, lags = [], []
+    jobs, lags, steps = [], [], {}
     for name, line in LINES.items():
-        curve = figures[name]["curve"]
+        curve = curves[name]
         periods = {"top": figures[name]["d_vhi_ps"] * PS}
-        if name == "fast":
+        if line["edges_at_lock"] and name in locking:
             periods["lock"] = 1 / line["lock"]
         ramps = []
         for where, period in periods.items():
@@ -356,20 +448,22 @@ def main():
                 ramps.append((f"edge_{where}_{round(duty * 100)}", ramp, period, duty, 9, (), None))
         load = preload(current[name]["mid"], static[name]) * first[name]["mid"] * line["lock"]
         jobs.append((f"{name}_edges", line, ramps, {"preload": load}))
+        if name not in locking:
+            continue
         period = 1 / line["lock"]
         voltage = measure.control_for_delay(curve, period)
         step_at = 8.3 * period
         step = [(0.0, voltage), (step_at, voltage), (step_at + 20e-12, voltage + LAG_STEP)]
         lags.append((f"{name}_lag", line, [("lag", step, period, 0.5, 15, (), (4 * period, 8 * period))],
                      {"preload": load}))
-        figures[name]["lock_vctrl"] = voltage
-        figures[name]["lag_step_at"] = step_at
+        steps[name] = (voltage, step_at)
     jobs += lags
     results = run_line_points(corner, vdd, jobs)
     cpu += sum(result.cpu_seconds for result in results)
     points += sum(len(job[2]) for job in jobs)
 
-    for (name, line), edges, lag, job in zip(LINES.items(), results[:2], results[2:], jobs[:2]):
+    later = {name: {} for name in LINES}
+    for (name, line), edges, job in zip(LINES.items(), results[:2], jobs[:2]):
         limits = {}
         for tag, _, period, duty, _, _, _ in job[2]:
             where = tag.split("_")[1]
@@ -377,47 +471,47 @@ def main():
         for duty in DUTIES:
             percent = round(duty * 100)
             found = {where: value for (where, of), value in limits.items() if of == duty}
-            figures[name][f"edge_limit_{percent}"] = min(found.values())
+            # A line whose lock-point run was left out gets only the top's figure, not a limit of its own.
+            if name in locking or not line["edges_at_lock"]:
+                later[name][f"edge_limit_{percent}"] = min(found.values())
             for where, value in found.items():
-                figures[name][f"edge_limit_{percent}_{where}"] = value
+                later[name][f"edge_limit_{percent}_{where}"] = value
 
-        period = 1 / line["lock"]
+    for name, lag in zip(steps, results[2:]):
+        period = 1 / LINES[name]["lock"]
+        voltage, step_at = steps[name]
         table = measure.read_table(lag.log.parent / "lag.txt")
         rising = clock_edges(table, vdd)[:TAPS]
-        chains = measure.edge_chains(rising, figures[name]["lag_step_at"] - 3 * period, period * 0.6)
+        chains = measure.edge_chains(rising, step_at - 3 * period, period * 0.6)
         if len(chains) < 6:
             raise MeasureError(f"{name} line lag run: only {len(chains)} complete edges")
         launches = [chain[0] for chain in chains]
         delays = [chain[-1] - chain[0] for chain in chains]
-        tau = measure.lag_fit(launches, delays, figures[name]["lag_step_at"])
-        before = [chain for chain in chains if chain[-1] < figures[name]["lag_step_at"]]
-        figures[name]["lag_tau_ns"] = tau * 1e9
-        figures[name]["lag_ns"] = measure.lag_settling(launches, delays, figures[name]["lag_step_at"]) * 1e9
-        figures[name]["spacing_ps"] = measure.spacing_spread(measure.stage_delays(before[-1])) / PS
-        figures[name]["lock_delay_ps"] = (before[-1][-1] - before[-1][0]) / PS
-        figures[name]["vreg_current_ua"] = lag.figures["ireg_lag_ua"]
+        tau = measure.lag_fit(launches, delays, step_at)
+        before = [chain for chain in chains if chain[-1] < step_at]
+        later[name]["lock_vctrl"] = voltage
+        later[name]["lag_tau_ns"] = tau * 1e9
+        later[name]["lag_ns"] = measure.lag_settling(launches, delays, step_at) * 1e9
+        later[name]["spacing_ps"] = measure.spacing_spread(measure.stage_delays(before[-1])) / PS
+        later[name]["lock_delay_ps"] = (before[-1][-1] - before[-1][0]) / PS
+        later[name]["vreg_current_ua"] = lag.figures["ireg_lag_ua"]
 
-    # REPORT
-    ngrun.report("v_lo", v_lo)
-    ngrun.report("v_hi", v_hi)
-    ngrun.report("vmid", v_mid)
-    ngrun.report("vreg", levels["vreg"])
+    # EDGE AND LAG FIGURES
     for name in LINES:
-        ngrun.report(f"{name}_vreg_line", vreg_line[name])
-        for key, value in figures[name].items():
-            if key not in ("curve", "lag_step_at"):
-                ngrun.report(f"{name}_{key}", value)
-    fast, slow = figures["fast"], figures["slow"]
-    ngrun.report("slow_fmin_mhz", 1e6 / slow["d_vlo_ps"])
-    ngrun.report("fast_fmax_mhz", 1e6 / fast["d_vhi_ps"])
-    ngrun.report("overlap_pct", 100 * (fast["d_vlo_ps"] / slow["d_vhi_ps"] - 1))
+        for key, value in later[name].items():
+            ngrun.report(f"{name}_{key}", value)
 
     # WORST LINE
-    for key, pick in (("starved_share", min), ("kdl_ratio", max), ("rise_fall_pct", max), ("lag_ns", max),
-                      ("vreg_current_ua", max)):
-        ngrun.report(key, measure.worst_of_lines(figures, key, pick))
-    ngrun.report("edge_limit", min(measure.worst_of_lines(figures, f"edge_limit_{round(duty * 100)}", min)
-                                   for duty in DUTIES))
+    # A figure that a line lacks because its lock point was left out is not printed for the pair either.
+    left_out = [name for name in LINES if name not in locking]
+    for key, pick in (("lag_ns", max), ("vreg_current_ua", max)):
+        value = pair_figure(later, key, pick, left_out)
+        if value is not None:
+            ngrun.report(key, value)
+    left_out = [name for name in left_out if LINES[name]["edges_at_lock"]]
+    limits = [pair_figure(later, f"edge_limit_{round(duty * 100)}", min, left_out) for duty in DUTIES]
+    if None not in limits:
+        ngrun.report("edge_limit", min(limits))
     ngrun.report("points", points)
     ngrun.report("cpu_s", cpu)
 
