@@ -10,7 +10,7 @@ export FLOW_HOME ?= /opt/orfs/flow
 PYTHON_EXE ?= /opt/eda/bin/python3
 LAYOUT_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: layout layout_plot loop transients ringing lines tuning regions kick block steps logic reset params flow flow_plot jitter phase_noise test unit signoff
+.PHONY: layout layout_plot loop transients ringing lines crossings tuning regions kick block steps logic reset params flow flow_plot jitter phase_noise test unit signoff
 
 loop:
 	signoff sim $(CONFIG) loop --corner $(CORNER)
@@ -29,6 +29,16 @@ ringing:
 
 lines:
 	signoff sim $(CONFIG) lines --corner $(CORNER)
+
+# The lines bench at every crossing of tt, ss and ff with 1.71 and 1.89 V and -40 and 125 C, outside CI (40 minutes
+# on 8 cores). Each ngspice on the drawn pair holds about 1.3 GB, so two crossings of a corner run at a time.
+crossings: layout
+	@status=0; \
+	for corner in tt ss_125C_1v71 ff_n40C_1v89; do \
+	  signoff sim $(CONFIG) lines --corner $$corner --at temp=-40,125 --at vdd=1.71,1.89 -j 2 \
+	    --out $(RUNS)/crossings/$$corner || status=1; \
+	done; \
+	exit $$status
 
 # Tuning curves of both lines at the three corners, from the line sweep bench on the extracted pair.
 tuning: layout

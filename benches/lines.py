@@ -36,6 +36,9 @@ DUTIES = (0.45, 0.55)
 FIRST_RETRIES = 3
 FIRST_STRETCH = 1.4
 
+# The unstarved floor runs first at this fraction of the line's delay at V_hi.
+FLOOR_PERIOD = 0.7
+
 # KLU gives the same time points as the default solver on these decks, in 60 to 90 % of its CPU time.
 SOLVER = ".options klu"
 
@@ -256,6 +259,20 @@ def read_first(folder, points, vdd):
     return delays, again
 
 
+def floor_job(folder, line, v_hi, period, vreg):
+    """The line with its starving devices held fully on, four periods at V_hi."""
+    options = {"regulator": False, "vreg": vreg, "forced": True}
+    return (folder, line, [("floor", v_hi, period, 0.5, 4, (), None)], options)
+
+
+def read_floor(folder, period, vdd):
+    """Delay of the floor run, or None when no edge got through the taps."""
+    try:
+        return timing(folder, "floor", vdd, period, period / 2)["delay"]
+    except NoCompleteEdge:
+        return None
+
+
 def lock_side(period, d_vlo, d_vhi):
     """Where a line's lock period lies against its band: "below V_lo", "above V_hi", or None inside the window."""
     if not 0 < d_vhi < d_vlo:
@@ -359,15 +376,39 @@ def main():
             band.append((f"{tag}_m", voltages[tag] - STEP, period, 0.5, BAND_CYCLES, rail, None))
             band.append((f"{tag}_p", voltages[tag] + STEP, period, 0.5, BAND_CYCLES, (), None))
         jobs.append((f"{name}_band", line, band, {"regulator": False, "vreg": vreg_line[name]}))
+    floor_period = {name: FLOOR_PERIOD * first[name]["hi"] for name in LINES}
     for name, line in LINES.items():
-        floor = [("floor", v_hi, 0.7 * first[name]["hi"], 0.5, 4, (), None)]
-        jobs.append((f"{name}_floor", line, floor, {"regulator": False, "vreg": vreg_line[name], "forced": True}))
+        jobs.append(floor_job(f"{name}_floor", line, v_hi, floor_period[name], vreg_line[name]))
     results = run_line_points(corner, vdd, jobs)
     cpu += sum(result.cpu_seconds for result in results)
     points += sum(len(job[2]) for job in jobs)
 
+    # UNSTARVED FLOOR
+    # Where the starved share is near 0.3 (ss, cold) the floor is near the period of its run and no edge gets
+    # through, so the floor runs again at a longer period, as the first pass does.
+    floors = {name: read_floor(result.log.parent, floor_period[name], vdd)
+              for name, result in zip(LINES, results[2:])}
+    for attempt in range(1, FIRST_RETRIES + 1):
+        names = [name for name in LINES if floors[name] is None]
+        if not names:
+            break
+        retry = []
+        for name in names:
+            floor_period[name] *= FIRST_STRETCH
+            print(f"note: {name} line, floor: no complete edge, run again at {floor_period[name] * 1e9:.3f} ns")
+            retry.append(floor_job(f"{name}_floor_retry{attempt}", LINES[name], v_hi, floor_period[name],
+                                   vreg_line[name]))
+        retried = run_line_points(corner, vdd, retry)
+        cpu += sum(result.cpu_seconds for result in retried)
+        points += len(retry)
+        for name, result in zip(names, retried):
+            floors[name] = read_floor(result.log.parent, floor_period[name], vdd)
+    for name in LINES:
+        if floors[name] is None:
+            raise MeasureError(f"{name} line, floor: no complete edge after {FIRST_RETRIES} longer periods")
+
     figures, curves = {}, {}
-    for (name, line), band, floor, band_job in zip(LINES.items(), results[:2], results[2:], jobs[:2]):
+    for (name, line), band, band_job in zip(LINES.items(), results[:2], jobs[:2]):
         delay, measured = {}, {}
         periods = {tag: period for tag, _, period, _, _, _, _ in band_job[2]}
         for tag in ("lo", "hi"):
@@ -380,8 +421,7 @@ def main():
         delay["mid"] = first[name]["mid"]
         for tag in ("lo", "hi"):
             delay[tag] = (delay[f"{tag}_m"] + delay[f"{tag}_p"]) / 2
-        floor_delay = timing(floor.log.parent, "floor", vdd, 0.7 * first[name]["hi"], 0.35 * first[name]["hi"])
-        floor_delay = floor_delay["delay"]
+        floor_delay = floors[name]
         gains = {tag: measure.line_gain(voltages[tag] - STEP, delay[f"{tag}_m"], voltages[tag] + STEP,
                                         delay[f"{tag}_p"]) for tag in ("lo", "hi")}
         if min(gains.values()) <= 0:

@@ -6,7 +6,7 @@ XMPSEL sel_slow sel_fast vreg vreg sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24
 XMNSEL sel_slow sel_fast vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum drive, static net
 
 * FAST LINE
-Xfast_control vreg vss vctrl nbias sel_fast sel_slow pstarve_fast nstarve_fast dline_control ctl_w=4.1 min_w=2.2 $ min_w 2.2: K_DL ratio under 3 at ss on the drawn pair (ldo-line-current note)
+Xfast_control vreg vss vctrl nbias sel_fast sel_slow pstarve_fast nstarve_fast dline_control ctl_w=3.9 min_w=1.8 min_l=2.4 $ 800 MHz at ss, -40 C; min_l widens the band for the overlap at ff, 125 C
 Xfast_entry vreg vss ref refb sel_fast sel_slow entry_a_fast entry_b_fast dline_entry
 Xfast_stage0 vreg vss entry_a_fast entry_b_fast a0_fast b0_fast pstarve_fast nstarve_fast dline_stage
 Xfast_stage1 vreg vss a0_fast b0_fast a1_fast b1_fast pstarve_fast nstarve_fast dline_stage
@@ -22,7 +22,7 @@ Xfast_stage10 vreg vss a9_fast b9_fast a10_fast b10_fast pstarve_fast nstarve_fa
 
 * SLOW LINE
 * The same stages on a smaller control current, so both lines share one unstarved delay.
-Xslow_control vreg vss vctrl nbias sel_slow sel_fast pstarve_slow nstarve_slow dline_control ctl_w=2.57 min_w=1.5 $ min_w 1.5: K_DL ratio at ff and the overlap at ss with the fast line at 2.2
+Xslow_control vreg vss vctrl nbias sel_slow sel_fast pstarve_slow nstarve_slow dline_control ctl_w=2.31 min_w=1.5 min_l=4.3 copy_w=16.5 $ min_l 4.3: 600 MHz at ff, 125 C, 1.89 V; copy_w: equal rise and fall at tt
 Xslow_entry vreg vss ref refb sel_slow sel_fast entry_a_slow entry_b_slow dline_entry
 Xslow_stage0 vreg vss entry_a_slow entry_b_slow a0_slow b0_slow pstarve_slow nstarve_slow dline_stage
 Xslow_stage1 vreg vss a0_slow b0_slow a1_slow b1_slow pstarve_slow nstarve_slow dline_stage
@@ -86,9 +86,9 @@ Xdummy_b10_1 vreg vss b10_fast b10_slow dline_tap_dummy
 * virtual rail of the other, and the rails drifted apart along the line.
 * Every rail device is given with the fingers it is drawn with, because the kit's model is binned by finger
 * width: a 1.5 um N finger carries a third less current per um than one 6 um device.
-XMPSA vreg_a pstarve vreg vreg sky130_fd_pr__pfet_01v8 w=12.8 l=0.15 nf=5 ad=2.483 as=2.666 pd=17.3 ps=18.85 $ wide for the unstarved rise, 3.4 times the P replica
+XMPSA vreg_a pstarve vreg vreg sky130_fd_pr__pfet_01v8 w=25.6 l=0.15 nf=5 ad=4.966 as=5.149 pd=32.66 ps=34.21 $ wide for the unstarved rise at slow and cold corners, 3.4 times the P replica
 XMNSA vss_a nstarve vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=5 ad=2.328 as=2.45 pd=16.34 ps=17.47 $ each finger as wide as the N replica
-XMPSB vreg_b pstarve vreg vreg sky130_fd_pr__pfet_01v8 w=12.8 l=0.15 nf=5 ad=2.483 as=2.666 pd=17.3 ps=18.85 $ equal to rail a
+XMPSB vreg_b pstarve vreg vreg sky130_fd_pr__pfet_01v8 w=25.6 l=0.15 nf=5 ad=4.966 as=5.149 pd=32.66 ps=34.21 $ equal to rail a
 XMNSB vss_b nstarve vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=5 ad=2.328 as=2.45 pd=16.34 ps=17.47 $ equal to rail a
 
 * RAIL INVERTERS
@@ -98,7 +98,7 @@ XMPB out_b in_b vreg_b vreg sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 nf=5 ad=1.455 a
 XMNB out_b in_b vss_b vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 nf=5 ad=0.679 as=0.679 pd=6.14 ps=6.14 $ equal to rail a
 
 * CROSS COUPLING
-XMPSX cross_vreg pstarve vreg vreg sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ a tenth of XMPSA
+XMPSX cross_vreg pstarve vreg vreg sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ a twentieth of XMPSA
 XMNSX cross_vss nstarve vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ a fourteenth of XMNSA
 XMPXA out_a out_b cross_vreg vreg sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, pulls the rails into step
 XMNXA out_a out_b cross_vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, pulls the rails into step
@@ -106,35 +106,35 @@ XMPXB out_b out_a cross_vreg vreg sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.121
 XMNXB out_b out_a cross_vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ equal to rail a
 .ends
 
-.subckt dline_control vreg vss vctrl nbias enable disable pstarve nstarve ctl_w=4.1 min_w=2
+.subckt dline_control vreg vss vctrl nbias enable disable pstarve nstarve ctl_w=3.9 min_w=1.8 min_l=2 copy_w=13
 
 * CONTROL CURRENT
-* A square-law device on vctrl plus a fixed share from an equal device with its gate on vreg. The fixed share
-* keeps the current at V_lo well above zero, which holds the K_DL ratio to 3. Because both devices follow the
-* same mobility and threshold, the ratio of the currents at V_hi and V_lo holds from -40 to 125 C, where a
-* share from nbias left the line tuning 1.30x at ss and the K_DL ratio at 4.0 at ff.
+* A square-law device on vctrl plus a fixed share from a long device with its gate on vreg. The fixed share
+* keeps the current at V_lo well above zero, which holds the K_DL ratio to 3, and its length sets how far each
+* line tunes. Both are long-channel devices of one type, so the ratio of the currents at V_hi and V_lo holds from
+* -40 to 125 C, where a share from nbias left the line tuning 1.30x at ss and the K_DL ratio at 4.0 at ff.
 XMCTL pstarve vctrl sink vss sky130_fd_pr__nfet_01v8 w={ctl_w} l=2 ad={ctl_w*0.29} as={ctl_w*0.29} pd={2*ctl_w+0.58} ps={2*ctl_w+0.58} $ long channel keeps the square law
-XMMIN pstarve vreg sink vss sky130_fd_pr__nfet_01v8 w={min_w} l=2 ad={min_w*0.29} as={min_w*0.29} pd={2*min_w+0.58} ps={2*min_w+0.58} $ same length as XMCTL, so the two track
+XMMIN pstarve vreg sink vss sky130_fd_pr__nfet_01v8 w={min_w} l={min_l} ad={min_w*0.29} as={min_w*0.29} pd={2*min_w+0.58} ps={2*min_w+0.58} $ long channel, like XMCTL
 XMEN sink enable vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide switch, a few mV drop
 
 * P REPLICA
 * The control current flows straight into the P replica, so pstarve has a single pole. The replica is 0.3 of one
 * starving device, which multiplies the control current into the starving current that the drawn line needs.
 XMPSW p_source disable vreg vreg sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide switch, a few mV drop
-XMPD pstarve pstarve p_source vreg sky130_fd_pr__pfet_01v8 w=3.8 l=0.15 ad=1.102 as=1.102 pd=8.18 ps=8.18 $ same type and length as the starving PMOS
+XMPD pstarve pstarve p_source vreg sky130_fd_pr__pfet_01v8 w=7.6 l=0.15 nf=2 ad=1.102 as=2.204 pd=8.18 ps=16.36 $ same type and length as the starving PMOS
 XMPOFF pstarve disable vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ turns the starving PMOS fully on when idle
 
 * N BRANCH
 * The N replica has its own control devices instead of a copy of pstarve, so nstarve does not wait for the pole
 * of pstarve. The branch carries a third of the P branch current.
 XMCTLN sum_n vctrl sink_n vss sky130_fd_pr__nfet_01v8 w={ctl_w/3} l=2 ad={ctl_w/3*0.29} as={ctl_w/3*0.29} pd={2*ctl_w/3+0.58} ps={2*ctl_w/3+0.58} $ a third of XMCTL
-XMMINN sum_n vreg sink_n vss sky130_fd_pr__nfet_01v8 w={min_w/3} l=2 ad={min_w/3*0.29} as={min_w/3*0.29} pd={2*min_w/3+0.58} ps={2*min_w/3+0.58} $ a third of XMMIN
+XMMINN sum_n vreg sink_n vss sky130_fd_pr__nfet_01v8 w={min_w/3} l={min_l} ad={min_w/3*0.29} as={min_w/3*0.29} pd={2*min_w/3+0.58} ps={2*min_w/3+0.58} $ a third of XMMIN
 XMENN sink_n enable vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ wide switch, a few mV drop
-XMSSW s_source disable vreg vreg sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ wide switch, a few mV drop
-XMSUM sum_n sum_n s_source vreg sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ small diode, a fast node
+XMSSW s_source disable vreg vreg sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide switch, a few mV drop
+XMSUM sum_n sum_n s_source vreg sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ low-threshold diode keeps sum_n high enough that XMCTLN stays saturated at -40 C
 XMSOFF sum_n enable vreg vreg sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the diode off when idle
-XMCSW c_source disable vreg vreg sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ wide switch, a few mV drop
-XMCOPY nstarve sum_n c_source vreg sky130_fd_pr__pfet_01v8 w=3.7 l=0.15 ad=1.073 as=1.073 pd=7.98 ps=7.98 $ sets the N current against the P current
+XMCSW c_source disable vreg vreg sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide switch, a few mV drop
+XMCOPY nstarve sum_n c_source vreg sky130_fd_pr__pfet_01v8_lvt w={copy_w} l=0.35 nf=4 ad={copy_w*0.145} as={copy_w*0.2175} pd={copy_w+1.16} ps={1.5*copy_w+1.74} $ mirror ratio sets the N current against the P current
 XMNSW n_source enable vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ wide switch, a few mV drop
 XMND nstarve nstarve n_source vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ one starving finger, so both sit in the same model bin
 XMNOFF nstarve enable vreg vreg sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ turns the starving NMOS fully on when idle

@@ -2,7 +2,13 @@
 # Every coordinate is in microns, on the 0.005 um grid. Devices come from the kit's own device generators
 # (sky130::<device>_draw); each distinct device is drawn once into a cell of its own and placed as an instance.
 
-namespace eval lay {}
+namespace eval lay {
+    # Every row cell (select, control, entry, stage) is this tall, with vss on met1 along the bottom, vreg along the
+    # top and the n-well from the middle up, so that the cells abut in any order. The two starving buses run on met2
+    # through every cell of a row at these heights. The stage's starving PMOS fingers set the height.
+    variable row 14.6
+    variable bus {nstarve 1.5 pstarve 13.1}
+}
 
 # Paint one rectangle of a Magic layer.
 proc lay::rect {layer x1 y1 x2 y2} {
@@ -38,17 +44,31 @@ proc lay::via3 {x y} {
     sky130::via3_draw
 }
 
+# The kit's device name for a kind: nfet or pfet (sky130_fd_pr__<kind>_01v8), or either with a threshold
+# flavour after an underscore, as pfet_lvt (sky130_fd_pr__pfet_01v8_lvt).
+proc lay::device_name {kind} {
+    if {![regexp {^([np]fet)(?:_(lvt|hvt))?$} $kind -> type flavour]} {
+        error "lay::device_name: unknown device kind $kind"
+    }
+    set name sky130_fd_pr__${type}_01v8
+    if {$flavour ne ""} {
+        append name _$flavour
+    }
+    return $name
+}
+
 # A MOS device from the kit's generator, drawn once into its own cell and placed with the centre of its
 # bounding box at (x, y) (the generator draws the device centred on its origin).
-# kind: nfet or pfet (sky130_fd_pr__<kind>_01v8); params: a dict over the generator's defaults.
+# kind: as lay::device_name takes it; params: a dict over the generator's defaults (its w is one finger's).
 # orient: 0 or one of Magic's orientations (90, 180, 270, v, h, 90v, 90h). Returns the instance name.
 proc lay::mos {kind cellname params x y {orient 0}} {
     set parent [cellname list self]
     if {[lsearch -exact [cellname list allcells] $cellname] < 0} {
-        set all [dict merge [sky130::sky130_fd_pr__${kind}_01v8_defaults] $params]
+        set device [lay::device_name $kind]
+        set all [dict merge [sky130::${device}_defaults] $params]
         load $cellname -silent
         box 0 0 0 0
-        sky130::sky130_fd_pr__${kind}_01v8_draw $all
+        sky130::${device}_draw $all
         save $cellname
         load $parent -silent
     }

@@ -21,6 +21,7 @@ proc entry::draw {} {
     set p_bottom 6.6
     set p_top 10.75
     set lane 5.83
+    set vreg_in [control::vreg_in]
 
     control::frame $width
 
@@ -47,8 +48,8 @@ proc entry::draw {} {
         # SUPPLIES
         control::vwire metal1 [expr {$first - 0.22}] 0.3 $n_top
         control::vwire metal1 [expr {$second + 0.22}] 0.3 $n_top
-        control::vwire metal1 [expr {$first - 0.22}] $p_bottom 11.5
-        control::vwire metal1 [expr {$second + 0.22}] $p_bottom 11.5
+        control::vwire metal1 [expr {$first - 0.22}] $p_bottom $vreg_in
+        control::vwire metal1 [expr {$second + 0.22}] $p_bottom $vreg_in
 
         # GATE NODE
         control::vwire metal1 [expr {$pass - 0.22}] $n_top [expr {$p_top - 4}]
@@ -95,7 +96,7 @@ proc entry::draw {} {
     lay::rect metal1 4.72 6.78 5.395 7.0
     control::vwire metal1 4.5 2.7 [expr {$p_bottom - 0.205}] 0.2
     lay::via1 4.5 2.825
-    control::vwire metal1 4.28 [expr {$p_bottom + 0.42}] 11.5
+    control::vwire metal1 4.28 [expr {$p_bottom + 0.42}] $vreg_in
     control::vwire metal1 0.28 0.3 [expr {$n_top - 0.42}]
 
     # ENABLE AND DISABLE
@@ -109,11 +110,11 @@ proc entry::draw {} {
     # TRACKS
     lay::pin out_a metal2 2.87 5.25 $width 5.55
     lay::pin out_b metal2 2.87 6.45 $width 6.75
-    lay::rect metal2 0 1.35 $width 1.65
-    lay::rect metal2 0 10.35 $width 10.65
+    foreach y [dict values $lay::bus] {
+        lay::rect metal2 0 [expr {$y - 0.15}] $width [expr {$y + 0.15}]
+    }
 
-    lay::pin vss metal1 0 0 $width 0.6
-    lay::pin vreg metal1 0 11.4 $width 12.0
+    control::supply_ports $width
     control::finish $name $parent
 }
 

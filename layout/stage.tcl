@@ -4,7 +4,7 @@ if {[info commands lay::mos] eq ""} {
 
 namespace eval stage {
     variable width 10.0
-    variable height 12.0
+    variable height $lay::row
 
     # diffusion left edges of the two rail columns, and the gate of cross-coupling column a
     variable rail_x {a 0.955 b 4.34}
@@ -13,8 +13,8 @@ namespace eval stage {
     # fingers of every rail device
     variable fingers 5
 
-    # lower diffusion edges in the cross coupling
-    variable cross_y {ppair 6.92 npair 4.655 pstarve 7.81 nstarve 3.36}
+    # lower diffusion edges in the cross coupling; the starving PMOS sits high, close to the pstarve bus
+    variable cross_y [list ppair 6.92 npair 4.655 pstarve [expr {$height - 4.19}] nstarve 3.36]
 
     # starving devices of the cross coupling
     variable cross_w {pstarve 1.26 nstarve 0.84}
@@ -23,12 +23,12 @@ namespace eval stage {
     variable head {nfet {0.19 0.36 0.11 0.44} pfet {0.235 0.405 0.155 0.485}}
 
     # met2 tracks
-    variable track {nstarve 1.5 a 5.4 b 6.6 pstarve 10.5}
+    variable track [dict merge {a 5.4 b 6.6} $lay::bus]
 
     # rail column devices: cell, kind, finger width, lower diffusion edge, first metal on the even and on the
     # odd columns (a single mcon at the end of the strip where its wire leaves), side of the gate heads
     variable column {
-        pstarve pfet 2.56 8.22  +10 -10 top
+        pstarve pfet 5.12 8.22  +10 -10 top
         pinv    pfet 1.5  6.25  -10 +10 bottom
         ninv    nfet 0.7  4.155 +10 -10 top
         nstarve nfet 2.4  1.285 -10 +10 bottom
@@ -109,6 +109,7 @@ proc stage::rail {name x} {
     variable column
     variable track
     variable fingers
+    variable height
     set contact [list]
     set outer_columns [list]
     set inner_columns [list]
@@ -147,7 +148,7 @@ proc stage::rail {name x} {
     }
     foreach k $outer_columns {
         set c [lindex $contact $k]
-        lay::rect m1 [expr {$c - 0.115}] $outer(pstarve) [expr {$c + 0.115}] 11.4
+        lay::rect m1 [expr {$c - 0.115}] $outer(pstarve) [expr {$c + 0.115}] [expr {$height - 0.6}]
         lay::rect m1 [expr {$c - 0.115}] 0.6 [expr {$c + 0.115}] $inner(nstarve)
     }
     foreach k $inner_columns {
@@ -197,6 +198,7 @@ proc stage::rail {name x} {
 # on the other rail's track between the columns. The drains face outwards and the starved sources face
 # each other, sharing one starving device on each side.
 proc stage::cross {x} {
+    variable height
     variable track
     variable cross_y
     variable cross_w
@@ -241,7 +243,7 @@ proc stage::cross {x} {
     lay::rect m1 [expr {$middle - 0.115}] $ptop [expr {$middle + 0.115}] $pstarve
     lay::rect m1 [expr {$middle - 0.115}] $nstarve_top [expr {$middle + 0.115}] $npair
     set source [expr {$middle + 0.44}]
-    lay::rect m1 [expr {$source - 0.115}] $pstarve_top [expr {$source + 0.115}] 11.4
+    lay::rect m1 [expr {$source - 0.115}] $pstarve_top [expr {$source + 0.115}] [expr {$height - 0.6}]
     lay::rect m1 [expr {$source - 0.115}] 0.6 [expr {$source + 0.115}] $nstarve
     set gate [expr {$middle + 0.22}]
     set bus [expr {$middle - 0.2}]
@@ -288,11 +290,11 @@ proc stage::draw {} {
     # PMOS, which sits low in the row. Separate, those wells would stand too close to each other.
     lay::rect nwell 0 5.75 $width $height
     lay::rect m1 0 0 $width 0.6
-    lay::rect m1 0 11.4 $width $height
+    lay::rect m1 0 [expr {$height - 0.6}] $width $height
     # The taps stop 0.18 short of the cell edges, which keeps the n-tap inside the well and every implant
     # inside the cell.
     stage::taps psd psc 0.325 0.18
-    stage::taps nsd nsc 11.675 0.18
+    stage::taps nsd nsc [expr {$height - 0.325}] 0.18
 
     # RAILS A AND B
     foreach {name x} $rail_x {
@@ -324,13 +326,15 @@ proc stage::draw {} {
     set a [dict get $track a]
     set b [dict get $track b]
     stage::pin vss m1 0 0 $width 0.6
-    stage::pin vreg m1 0 11.4 $width $height
+    stage::pin vreg m1 0 [expr {$height - 0.6}] $width $height
     stage::pin in_a m2 0 [expr {$a - 0.15}] 0.3 [expr {$a + 0.15}]
     stage::pin in_b m2 0 [expr {$b - 0.15}] 0.3 [expr {$b + 0.15}]
     stage::pin out_a m2 [expr {$width - 0.3}] [expr {$a - 0.15}] $width [expr {$a + 0.15}]
     stage::pin out_b m2 [expr {$width - 0.3}] [expr {$b - 0.15}] $width [expr {$b + 0.15}]
-    stage::pin pstarve m2 0 10.35 0.3 10.65
-    stage::pin nstarve m2 0 1.35 0.3 1.65
+    foreach name {pstarve nstarve} {
+        set y [dict get $track $name]
+        stage::pin $name m2 0 [expr {$y - 0.15}] 0.3 [expr {$y + 0.15}]
+    }
 
     save dline_stage
     if {$parent ne "dline_stage" && [lsearch -exact [cellname list allcells] $parent] >= 0} {

@@ -123,3 +123,28 @@ def test_pair_figure_with_an_unexplained_gap_fails():
         lines.pair_figure({"fast": {}, "slow": {"lag_ns": 2.6}}, "lag_ns", max, [])
     with pytest.raises(MeasureError):
         lines.pair_figure({"fast": {"lag_ns": 2.1}, "slow": {}}, "lag_ns", max, ["nokit"])
+
+
+# UNSTARVED FLOOR
+
+def test_floor_reads_a_line_that_gets_through(tmp_path):
+    write_clocks(tmp_path / "floor.txt", [110 * PS, 90 * PS] * 4, 1200 * PS, 4)
+    assert lines.read_floor(tmp_path, 1200 * PS, 1.8) == pytest.approx(800 * PS, abs=1 * PS)
+
+
+def test_floor_longer_than_its_period_asks_for_a_longer_one(tmp_path):
+    # 3000 ps through the taps in four periods of 840 ps: no edge launched after the first half period gets through
+    write_clocks(tmp_path / "floor.txt", SLOW_STAGES, 840 * PS, 4)
+    assert lines.read_floor(tmp_path, 840 * PS, 1.8) is None
+
+
+def test_floor_without_a_table_fails(tmp_path):
+    with pytest.raises((MeasureError, OSError)):
+        lines.read_floor(tmp_path, 840 * PS, 1.8)
+
+
+def test_floor_job_holds_the_starving_devices_on(tmp_path):
+    folder, line, points, options = lines.floor_job("fast_floor", lines.LINES["fast"], 1.25, 840 * PS, 1.5)
+    assert (folder, line) == ("fast_floor", lines.LINES["fast"])
+    assert points == [("floor", 1.25, 840 * PS, 0.5, 4, (), None)]
+    assert options == {"regulator": False, "vreg": 1.5, "forced": True}
