@@ -67,22 +67,23 @@ First and second reads
      - Sixteen starved inverters a period cannot reach 800 MHz at ss.
      - serious
      - Pseudo-differential stages with alternating taps.
-     - ``lines``: fast line at V_hi reaches 916, 874 and 1106 MHz at tt, ss and ff. At the ss -40 °C crossing
-       it reaches only about 678 MHz (corners note).
+     - ``lines`` on the extracted pair: fast line at V_hi 1076, 930 and 1291 MHz at tt, ss and ff, and at least
+       840 MHz at every crossing of 1.71 and 1.89 V, -40 and 125 °C, with doubled P starving devices
+       (line-range-crossings note).
    * - B2
      - V_lo of 0.5 V puts the control device below threshold.
      - serious
      - V_lo 0.8 V, VMID 1.0 V, V_hi 1.25 V.
-     - ``lines`` row line_gain_ratio: K_DL(V_lo)/K_DL(V_hi) at most 2.30 at every corner on the extracted pair
-       (CI run /work/runs/ci4; 2.87 on the schematic).
+     - ``lines`` row line_gain_ratio: K_DL(V_lo)/K_DL(V_hi) at most 2.78 at every corner on the extracted pair
+       (commit 2d5e8e4; 2.87 on the schematic).
    * - B3
      - A start at code 3 rails vctrl in one forced cycle, the line stops and the loop ends in range_fail.
      - serious
      - As L1 and L2; the line and the DN pump keep working a kick's depth below V_lo.
      - Logic bench B3 cases (three miss: two starts at 1.9T that the fast line cannot reach, and a kick past the
-       slow line's edge limit); model ``lock_time`` with a line switch (1.65 µs at ss on the
-       extracted pair, CI run /work/runs/ci4; 2.35 µs against 2 µs on the schematic); ``cpump_current`` holds UP and DN within 5 %
-       from 0.40 V.
+       slow line's edge limit); model ``lock_time`` with a line switch (1.24 µs at worst on the extracted pair, CI run
+       of commit 7c9b7d9; 2.35 µs against 2 µs on the schematic); ``cpump_current`` holds UP and DN within 5 % from
+       0.40 V.
    * - B4
      - At ss the pass device has 115 mV and no rejection is left at 20 MHz.
      - serious
@@ -121,8 +122,8 @@ First and second reads
      - Every edge carried up to D = 1.4T at both duties, and an edge monitor (edge_div and the logic) that resets
        vctrl to VMID when edges stop.
      - Still open. ``lines`` row line_edge_limit: 1.25T at tt, 1.17T at ss and 1.12T at ff, the worse
-       line and duty, against 1.4T (line-edge-limit note, ten attempts); 1.24T, 1.22T and 1.17T on the extracted
-       pair (release run /work/runs/rel1).
+       line and duty, against 1.4T (line-edge-limit note, ten attempts); 1.22T, 1.19T and 1.14T on the extracted
+       pair (commit 2d5e8e4).
        ``edge_div_run`` shows edge_clk on a live line and none on a dead one; the logic bench's R2 cases (a dead
        line, a line that passes half its edges) recover through the edge monitor.
    * - R3
@@ -160,7 +161,8 @@ Third read: the first transistor loop
      - serious
      - Faster starving control; the model carries the measured lag.
      - Open. ``lines`` row line_lag: 2.1 to 3.0 ns against 1.25 ns (line-control-lag note, thirteen attempts);
-       4.65 to 5.61 ns on the extracted pair, whose stage is 1.5 times wider (release run /work/runs/rel1).
+       5.52 to 6.34 ns on the extracted pair, whose stage is 1.5 times wider and whose P starving devices are
+       twice as wide again (commit 2d5e8e4).
        ``loop`` prints the overshoot (12 to 21 % at tt, ss and ff); ``make ringing`` runs the loop at the highest code
        calibration can keep (code 7 on both lines at tt: it locks, but overshoots 34 and 38 % and swings 6 and 11 times beyond
        ±5 ps, so the ringing is not gone).

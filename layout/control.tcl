@@ -216,7 +216,7 @@ proc control::columns {min_l} {
 # The mirror (XMSUM and XMCOPY, low-threshold, several fingers each) sits at the right end, with the tops of
 # its fingers at p_top and its gate contacts on top. Fingers longer than the P half allows take the well down
 # past the row's middle. The finger widths move the lower ends of the fingers. Its sources, its drain and the
-# sources of the switches (one finger of switch_w each, in their old columns) meet on met2 straps across the P
+# sources of the switches (one finger of switch_w each) meet on met2 straps across the P
 # half, at heights that every finger of 2 um or more reaches.
 # The long devices on vreg, XMMINN over XMMIN, share one gate of length min_l in the N half under the mirror,
 # with its contact on top. The cell's width follows the mirror's finger counts, or min_l where that reaches

@@ -118,7 +118,7 @@ A row with a budget or design value names it beside the figure. The power budget
 | edge_div | power at 800 MHz (budget 0.03 mW) | 28.4 µW | 26.4 µW | 30.5 µW | edge_div_run |
 
 Every figure above is a schematic simulation, from `make block BENCH=<bench> CORNER=<corner>` on the tree of
-21 December 2026 (commit dadbd1f; runs in /work/runs/sheet/<bench>_<corner>), except the tt and ff figures of `cpump_current`. That bench was run at ss only,
+21 December 2026 (commit dadbd1f), except the tt and ff figures of `cpump_current`. That bench was run at ss only,
 and its tt and ff columns come from earlier runs of the same pump netlist and the same deck.
 
 The following budgets are missed.
@@ -152,85 +152,97 @@ closes after 1419 ps and CLK8 keeps toggling.
 
 ## Line figures
 
-The line figures below come from `lines` on the drawn pair with the fixed share of the control current at 2.2 µm
-(fast) and 1.5 µm (slow) (runs /work/runs/s4/kdl_lines_<corner>, `signoff sim`, Magic's extraction of the layout).
-V_lo and V_hi are where the comparators trip, VMID is the vcmp buffer output, and D is
-CLK8 - CLK0. Each band end is measured with the input period equal to the D it gives, on vreg at 1.5 V, and both
-points of a K_DL pair are read on the same launch after ten periods. The floor D_floor is D with the starving
-devices fully on, and s = 1 - D_floor/D at V_hi. The edge limit is the longest D, in periods of the input, at which
-every edge reaches CLK8 at 45 and at 55 % duty. The lag is the time a 50 mV step of vctrl at the lock point takes to
-bring the delay within 10 % of its change.
+The line figures below come from `lines` on the drawn pair (`signoff sim signoff/snetapclock.toml lines --corner
+CORNER` on commit 2d5e8e4, Magic's extraction of the layout). V_lo and V_hi are where the comparators trip, VMID is
+the vcmp buffer output, and D is CLK8 - CLK0. Each band end is measured with the input period equal to the D it
+gives, on vreg at 1.5 V, and both points of a K_DL pair are read on the same launch after ten periods. The floor
+D_floor is D with the starving devices fully on, and s = 1 - D_floor/D at V_hi. The edge limit is the longest D, in
+periods of the input, at which every edge reaches CLK8 at 45 and at 55 % duty. The lag is the time a 50 mV step of
+vctrl at the lock point takes to bring the delay within 10 % of its change.
 
 | figure | fast tt | fast ss | fast ff | slow tt | slow ss | slow ff | target |
 |---|---|---|---|---|---|---|---|
-| D at V_lo | 1570 ps | 1626 ps | 1422 ps | 2012 ps | 2108 ps | 1808 ps |  |
-| D at VMID | 1321 ps | 1371 ps | 1183 ps | 1657 ps | 1734 ps | 1466 ps |  |
-| D at V_hi | 1139 ps | 1199 ps | 1029 ps | 1359 ps | 1448 ps | 1205 ps |  |
-| D_floor | 700 ps | 803 ps | 593 ps | 704 ps | 807 ps | 596 ps |  |
-| starved share s at V_hi | 0.39 | 0.33 | 0.42 | 0.48 | 0.44 | 0.51 | at least 0.3 |
-| K_DL at V_lo / V_hi (ps/V) | 931 / 437 | 971 / 439 | 841 / 366 | 1396 / 774 | 1344 / 772 | 1061 / 619 |  |
-| K_DL ratio | 2.13 | 2.21 | 2.30 | 1.80 | 1.74 | 1.72 | at most 3 |
-| edge limit, 45 / 55 % duty | 1.33 / 1.24 T | 1.22 / 1.28 T | 1.23 / 1.17 T | 1.43 / 1.33 T | 1.24 / 1.33 T | 1.44 / 1.33 T | 1.4 T |
-| lag to 10 % | 5.27 ns | 5.44 ns | 3.47 ns | 5.29 ns | 5.61 ns | 4.64 ns | 1.25 ns |
-| stage rise against fall | 1.2 % | 12.2 % | 8.4 % | 1.7 % | 16.0 % | 6.3 % | 2 % |
-| vreg current at the lock point | 1505 µA | 1508 µA | 1517 µA | 1130 µA | 1135 µA | 1147 µA | 730 µA |
+| D at V_lo | 1491 ps | 1660 ps | 1307 ps | 2526 ps | 2627 ps | 2397 ps |  |
+| D at VMID | 1172 ps | 1310 ps | 1004 ps | 1752 ps | 1856 ps | 1593 ps |  |
+| D at V_hi | 929 ps | 1075 ps | 774 ps | 1219 ps | 1389 ps | 1035 ps |  |
+| D_floor | 612 ps | 718 ps | 513 ps | 616 ps | 720 ps | 515 ps |  |
+| starved share s at V_hi | 0.34 | 0.33 | 0.34 | 0.49 | 0.48 | 0.50 | at least 0.3 |
+| K_DL at V_lo / V_hi (ps/V) | 1342 / 602 | 1553 / 646 | 1392 / 554 | 2777 / 1306 | 3570 / 1286 | 3503 / 1441 |  |
+| K_DL ratio | 2.23 | 2.40 | 2.51 | 2.13 | 2.78 | 2.43 | at most 3 |
+| edge limit, 45 / 55 % duty | 1.30 / 1.22 T | 1.22 / 1.28 T | 1.18 / 1.14 T | 1.27 / 1.27 T | 1.19 / 1.27 T | 1.42 / 1.27 T | 1.4 T |
+| lag to 10 % | 4.04 ns | 4.72 ns | 3.67 ns | 5.52 ns | 6.34 ns | 5.69 ns | 1.25 ns |
+| stage rise against fall | 0.0 % | 17.1 % | 11.4 % | 1.3 % | 19.2 % | 11.7 % | 2 % |
+| vreg current at the lock point | 1469 µA | 1481 µA | 1485 µA | 1110 µA | 1116 µA | 1131 µA | 730 µA |
 
 | range figure | schematic tt / ss / ff | extracted tt / ss / ff | limit |
 |---|---|---|---|
-| range_low: slow line at V_lo | 456 / 412 / 549 MHz | 497 / 474 / 553 MHz | at most 600 MHz |
-| range_high: fast line at V_hi | 916 / 874 / 1106 MHz | 878 / 834 / 972 MHz | at least 800 MHz |
-| line_overlap | 16.7 / 13.6 / 19.0 % | 15.6 / 12.3 / 18.1 % | at least 8 % |
+| range_low: slow line at V_lo | 456 / 412 / 549 MHz | 395.9 / 380.7 / 417.2 MHz | at most 600 MHz |
+| range_high: fast line at V_hi | 916 / 874 / 1106 MHz | 1076 / 930.4 / 1291 MHz | at least 800 MHz |
+| line_overlap | 16.7 / 13.6 / 19.0 % | 22.4 / 19.5 / 26.3 % | at least 8 % |
 | V_lo / VMID / V_hi | | 0.780 / 1.000 / 1.262 V; 0.772 / 0.990 / 1.254 V; 0.792 / 1.013 / 1.275 V | |
 
-The range rows, the starved share and the K_DL ratio are met at every corner on the drawn pair, with 834 MHz at ss
-as the closest end of the range and 0.33 at ss as the closest starved share. The first drawing of the pair, with the
-schematic's fixed share (2 and 1.26 µm), missed the K_DL ratio at ss (3.46, fast line) and ff (3.12, slow line) in
-the CI run of commit 0abeae7 (/work/runs/ci3); the wider fixed share mends it (ldo-line-current note). The edge
-limit, the lag, the rise and fall match (met at tt only) and the line current stay missed, each with its note
-(line-edge-limit, line-control-lag, line-rise-fall, line-current). Beyond the edge limit the line loses edges, and
-the edge monitor in the logic resets vctrl to VMID, where every line carries its edges.
+The schematic column is the line before the layout, with the stage and controls of that time (see below). The range
+rows, the starved share and the K_DL ratio are met at every corner on the drawn pair, with 0.33 at ss as the closest
+starved share and 2.78 at ss as the highest K_DL ratio. The edge limit, the lag, the rise and fall match (met at tt
+only) and the line current stay missed, each with its note (line-edge-limit, line-control-lag, line-rise-fall,
+line-current). Beyond the edge limit the line loses edges, and the edge monitor in the logic resets vctrl to VMID,
+where every line carries its edges.
 
-The tuning curves of both lines at the three corners are in `plots/tuning_curves.png` (`make tuning`, the
-`dline_sweep` bench on the extracted pair, `benches/blocks/tuning.toml`, runs /work/runs/s5/cross/tuning/<corner>).
-The sweep holds vreg at 1.5 V and sets the input period near D. At tt it agrees with the line figures above within
-5 ps. At ff it reads 30 to 60 ps slower, because there the regulator gives 1.518 V.
+The fast line locks to 800 MHz at vctrl = 0.94 V at tt, 1.05 V at ss and 0.83 V at ff, and the slow line to 600 MHz
+at 1.04, 1.09 and 0.99 V.
+
+The tuning curves of both lines at the three corners are in `plots/tuning_curves.png` (`make tuning` on commit
+2d5e8e4, the `dline_sweep` bench on the extracted pair, `benches/blocks/tuning.toml`). The sweep holds vreg at 1.5 V
+and sets the input period near D. Its points at the thresholds, interpolated between its 0.1 V steps, agree with the
+line figures above within 15 ps at tt. At ss they read up to 73 ps shorter and at ff up to 103 ps longer, because the
+lines bench runs on the regulator's 1.488 and 1.518 V there.
 
 | corner | line | D at V_lo | D at VMID | D at V_hi |
 |---|---|---|---|---|
-| tt | fast | 1565 ps (639 MHz) | 1319 ps (758 MHz) | 1139 ps (878 MHz) |
-| tt | slow | 2000 ps (500 MHz) | 1657 ps (603 MHz) | 1359 ps (736 MHz) |
-| ss | fast | 1586 ps (630 MHz) | 1353 ps (739 MHz) | 1180 ps (848 MHz) |
-| ss | slow | 2053 ps (487 MHz) | 1717 ps (582 MHz) | 1425 ps (702 MHz) |
-| ff | fast | 1483 ps (674 MHz) | 1242 ps (805 MHz) | 1076 ps (929 MHz) |
-| ff | slow | 1888 ps (530 MHz) | 1539 ps (650 MHz) | 1258 ps (795 MHz) |
+| tt | fast | 1480 ps (676 MHz) | 1169 ps (855 MHz) | 930 ps (1076 MHz) |
+| tt | slow | 2511 ps (398 MHz) | 1752 ps (571 MHz) | 1219 ps (821 MHz) |
+| ss | fast | 1615 ps (619 MHz) | 1300 ps (769 MHz) | 1058 ps (945 MHz) |
+| ss | slow | 2554 ps (391 MHz) | 1863 ps (537 MHz) | 1369 ps (730 MHz) |
+| ff | fast | 1352 ps (739 MHz) | 1026 ps (975 MHz) | 797 ps (1255 MHz) |
+| ff | slow | 2500 ps (400 MHz) | 1658 ps (603 MHz) | 1062 ps (942 MHz) |
 
 ![tuning curves](plots/tuning_curves.png)
 
 ### Crossings
 
-Outside CI, the lines and ripple benches ran once on the extracted pair at four crossings of the ranges (runs in
-/work/runs/s5/cross, note corners-crossings). At ss, 125 °C with low R and C and at ff, -40 °C, 1.89 V with high R
-and C every row that the main corners meet is met again (range_high 840 and 953 MHz, range_low 478 and 542 MHz,
-supply_ripple 4.65 and 4.66 ps). Two crossings miss the range:
+`make crossings` runs the lines bench at every crossing of tt, ss and ff with 1.71 and 1.89 V and -40 and 125 °C
+(commit 2d5e8e4, extracted pair). The ss rows carry high R and C and the ff rows low R and C, as the ss and ff
+corners do. Both lines together cover 600 to 800 MHz at every crossing:
 
-| crossing | figure | limit |
-|---|---|---|
-| ss, -40 °C, 1.71 V, high R and C | fast line at V_hi 593 MHz, slow line at most 498 MHz | range_high at least 800 MHz |
-| ff, 125 °C, 1.71 V, low R and C | slow line at V_lo 686 MHz, 595 MHz at vctrl = 0 | range_low at most 600 MHz |
+| process | vdd | temperature | fast line at V_hi | slow line at V_lo | overlap | K_DL ratio, worse line | starved share |
+|---|---|---|---|---|---|---|---|
+| ss | 1.71 V | -40 °C | 839.5 MHz | 285.2 MHz | 23.8 % | 2.42 | 0.31 |
+| ss | 1.89 V | -40 °C | 867.5 MHz | 300.8 MHz | 25.0 % | 2.13 | 0.32 |
+| ss | 1.71 V | 125 °C | 930.4 MHz | 380.7 MHz | 19.5 % | 2.78 | 0.33 |
+| ss | 1.89 V | 125 °C | 956.2 MHz | 394.8 MHz | 19.6 % | 2.98 | 0.33 |
+| tt | 1.71 V | -40 °C | 1030 MHz | 335.6 MHz | 24.7 % | 2.28 | 0.33 |
+| tt | 1.89 V | -40 °C | 1063 MHz | 353.3 MHz | 25.8 % | 2.36 | 0.33 |
+| tt | 1.71 V | 125 °C | 1102 MHz | 457.9 MHz | 17.1 % | 2.74 | 0.34 |
+| tt | 1.89 V | 125 °C | 1131 MHz | 474.5 MHz | 17.1 % | 3.05 | 0.34 |
+| ff | 1.71 V | -40 °C | 1258 MHz | 395.1 MHz | 25.9 % | 2.70 | 0.34 |
+| ff | 1.89 V | -40 °C | 1291 MHz | 417.2 MHz | 26.3 % | 2.51 | 0.34 |
+| ff | 1.71 V | 125 °C | 1294 MHz | 562.4 MHz | 14.8 % | 2.62 | 0.36 |
+| ff | 1.89 V | 125 °C | 1326 MHz | 582.4 MHz | 14.9 % | 2.57 | 0.35 |
 
-At ss and -40 °C the control devices have the least overdrive, and the starved part of the delay grows by 335 ps
-against the ss corner at 125 °C. At ff and 125 °C V_lo lies below the control NMOS's zero temperature coefficient
-point, so its current rises with temperature. The lines bench stops at both crossings (no complete edge in its first
-pass at ss, no settling to read at a lock point on the flat foot of the curve at ff), and the figures come from a
-copy of the bench that runs through. The PFD's block bench at ss and -40 °C (schematic, run
-/work/runs/s5/cross/pfd_transfer_ss_n40C_1v71) pairs UP 666 ps with DN 144 ps at D = 0.4T, a case outside the window
-where the PFD arms in the loop. These stay listed (rows crossing_range and crossing_pfd_arming in the pending
-list), since a mend would move the main corners, where range_high at ss has 4 % of margin.
+The least margins are the fast line at ss, -40 °C, 1.71 V (4.9 %) and the slow line at ff, 125 °C, 1.89 V (2.9 %).
+The K_DL ratio, a budget of the three corners, reaches 3.05 at tt, 125 °C, 1.89 V. At ff and 125 °C the fast line's
+band starts above 800 MHz (866 MHz at V_lo and 1.71 V), so the slow line (up to 993 MHz there) serves 800 MHz, and
+the ripple bench, which runs the fast line at 800 MHz, reads it there off the window (row crossing_range). At ss,
+-40 °C, 1.71 V the ripple bench finds both lines' lock points within the window, with 3.91 and 4.45 ps of delay
+change for 50 mV at 20 MHz (`signoff sim benches/crossings.toml ripple --corner ss_n40C_1v71`). The PFD's block
+bench at ss and -40 °C, on the schematic of the unchanged PFD, pairs UP 666 ps with DN 144 ps at D = 0.4T, a case
+outside the window where the PFD arms in the loop (row crossing_pfd_arming). The loop has not been run at the
+crossings.
 
 ### Schematic, before the layout
 
-The same bench on the schematic with estimated wire loads, before the stage was resized for the drawn wire (runs of
-those cells in /work/runs/line/b7_<corner>).
+The same bench on the schematic with estimated wire loads, before the stage was resized for the drawn wire (scratch
+runs of those cells, not kept).
 
 | figure | fast tt | fast ss | fast ff | slow tt | slow ss | slow ff | target |
 |---|---|---|---|---|---|---|---|
@@ -259,21 +271,23 @@ those cells in /work/runs/line/b7_<corner>).
 dline_pair is drawn in Magic by `layout/dline_pair.tcl`, which places the kit's generator devices through the block
 scripts beside it (`stage.tcl`, `band.tcl`, `control.tcl`, `entry.tcl`, `left.tcl`) and writes
 `build/gds/dline_pair.gds` (`make layout`, 3 s). The fast line runs along the top row and the slow line, the same
-cells turned upside down, along the bottom row. Between them lies the band of tap multiplexers and dummy loads,
-11 columns of 10 µm under the 11 stages. Each column has the same multiplexer and load geometry, so every rail node
-carries two equal gate loads and every tap output the same wire. The select complement, the V-to-I controls and the
-entry stages sit at the left end, and the taps leave on metal 4 at the bottom edge.
+cells turned upside down, along the bottom row. Each row is 14.6 µm tall, set by the stage's 5.12 µm P starving
+fingers. Between the rows lies the band of tap multiplexers and dummy loads, 11 columns of 10 µm under the 11 stages.
+Each column has the same multiplexer and load geometry, so every rail node carries two equal gate loads and every tap
+output the same wire. The select complement, the V-to-I controls and the entry stages sit at the left end, and the
+taps leave on metal 4 at the bottom edge. Each control has its low-threshold N mirror in a block at its right end,
+and its long XMMIN and XMMINN on one gate under it.
 
 ![layout](plots/layout_dline_pair.png)
 
 | figure | value | source |
 |---|---|---|
-| size | 134.5 x 36 µm, 4841 µm² | `signoff run signoff/dline_pair.toml` (lvs), /work/runs/s4/dline_pair_run |
-| devices | 648, in 1360 drawn fingers | lvs, Magic's netlist |
-| wiring capacitance | 1168 fF | pex |
-| wire on a rail node (a_k, b_k) | 9.5 to 10.2 fF, alternating 0.4 fF between even and odd columns | extracted netlist |
-| wire on a tap output t0..t8 | 4.07 fF, within 0.003 fF of each other | extracted netlist |
-| wire on pstarve, nstarve | 54 fF each | extracted netlist |
+| size | 138.3 x 41.2 µm, 5699 µm² | `signoff run signoff/dline_pair.toml` (lvs) on commit 2d5e8e4 |
+| devices | 648, in 1370 drawn fingers | lvs, Magic's netlist |
+| wiring capacitance | 1342 fF | pex |
+| wire on a rail node (a_k, b_k) | 9.4 to 10.2 fF, alternating between even and odd columns | extracted netlist |
+| wire on a tap output t0..t8 | 4.28 to 4.29 fF | extracted netlist |
+| wire on pstarve, nstarve | 60.2 and 57.5 fF (fast), 60.6 and 58.5 fF (slow) | extracted netlist |
 | DRC (Magic full rules, KLayout deck) | no violation | drc |
 | LVS | 648 devices and 16 ports match | lvs |
 
@@ -284,63 +298,64 @@ was 3 % fast at ss, so it is not used (layout-merged-fingers note).
 The drawn wire is what sized the line. The first drawing, with the schematic's stage, ran at 531 MHz against the
 schematic's 919 MHz: the rail nodes carry four times the wire the schematic had estimated, the a and b rails of a
 stage couple to each other, and the kit's bins give a narrow finger less current per micron than one wide device.
-The stage now has five fingers a device and about 1.5 times the width, which brings the drawn line back above
-800 MHz (dline-extracted-speed note). The fixed share of the control current was widened afterwards for the K_DL
-ratio (2.2 µm fast, 1.5 µm slow), and the bench's taps now carry the phase buffer's 1.68 µm clock input. The row of
-the pair's own configuration:
+The stage has five fingers a device and about 1.5 times the schematic's width (dline-extracted-speed note), and its
+P starving devices are twice as wide again for the cold crossings (line-range-crossings note). The row of the pair's
+own configuration:
 
 | row | limit | tt | ss | ff | source |
 |---|---|---|---|---|---|
-| pair_fast_reach | at least 800 MHz | 886.7 MHz | 855.8 MHz | 935.2 MHz | `pair`, extracted, `signoff run signoff/dline_pair.toml` in /work/runs/s4/dline_pair_run |
+| pair_fast_reach | at least 800 MHz | 1090 MHz | 955.9 MHz | 1269 MHz | `pair`, extracted, `signoff run signoff/dline_pair.toml` on commit 2d5e8e4 |
 
 ## Phase spacing
 
 `spacing` finds, for each of 20 fixed-seed mismatch samples of the extracted pair with the phase buffers (20 fF on
 each phase), the vctrl at which CLK8 - CLK0 = T at 800 MHz on the fast line by a secant search, and reads the error
 of each adjacent spacing against T/8 at the phase buffers' outputs. The systematic part is the worst spacing error
-of the pair without mismatch, the random part the worst spread of one pair over the samples. From CI run
-/work/runs/ci4 (tt, extracted):
+of the pair without mismatch, the random part the worst spread of one pair over the samples. From `signoff sim
+signoff/snetapclock.toml spacing --corner tt --samples 20` with the parameter files refitted by `make params` on
+commit 7c9b7d9 (tt, extracted; the CI run of that commit, with the earlier parameter files as the search's start,
+gave 35.38 ps):
 
 | figure | value | limit |
 |---|---|---|
-| phase_spacing, worst adjacent error over 20 samples | 24.2 ps (sample 12, CLK1 to CLK2) | at most 15 ps (missed) |
-| samples over 15 ps | 15 of 20 | |
-| worst error per sample | 8.8 to 24.2 ps | |
-| systematic part | 7.0 ps | |
-| random part, worst pair | up to 23.3 ps | |
-| vctrl at lock over the samples | 0.83 to 1.56 V (1.065 V without mismatch) | |
-| phase_spacing_stretch | 24.2 ps | at most 8 ps (stretch, printed) |
+| phase_spacing, worst adjacent error over 20 samples | 35.4 ps (sample 18) | at most 15 ps (missed) |
+| samples over 15 ps | 13 of 20 | |
+| worst error per sample | 10.4 to 35.4 ps | |
+| systematic part | 7.5 ps | |
+| random part, worst pair | up to 27.8 ps | |
+| vctrl at lock over the samples | 0.85 to 1.06 V (0.934 V without mismatch) | |
+| phase_spacing_stretch | 35.4 ps | at most 8 ps (stretch, printed) |
 
 The random part is the kit's threshold spread on the short starving devices and on the tap gates; the attempts are in
-the note dline-phase-spacing-mismatch. In three samples the line locks above V_hi (1.26 V at tt), where the comparator
-would switch lines; no row judges the range under mismatch.
+the note dline-phase-spacing-mismatch. Before the range mend, with the fast line locked higher in its band (1.065 V
+without mismatch), the worst error was 24.2 ps.
 
 ## Closed loop
 
-From `loop` (in `signoff run` at every corner; the figures below are from runs of the same cells in
-/work/runs/lead2/loop_<corner>, schematic): the whole transistor loop (`cells/dll_core.spice`) with the controls held
+From `loop` (in `signoff run` at every corner; the schematic figures further below are from scratch runs of the
+same cells, not kept): the whole transistor loop (`cells/dll_core.spice`) with the controls held
 at their locked values, started a fifth of a period fast and run for 100 reference cycles, the fast line at 800 MHz
 and the slow line at 600 MHz. The code is the one the kick calibration would keep, the lowest whose a, from the
 pilot's K_DL and the pump's design values (10 µA units into 0.44 pF), reaches 0.125. The lock figures are taken over
 the last 40 cycles.
 
-On the drawn pair (CI run /work/runs/ci4 of commit 4184216, extracted line, other blocks as schematics) the loop
-locks on both lines at every corner:
+On the drawn pair (CI run of commit 7c9b7d9, extracted line, other blocks as schematics) the loop locks on both lines
+at every corner:
 
 | figure | fast tt | fast ss | fast ff | slow tt | slow ss | slow ff |
 |---|---|---|---|---|---|---|
 | locked | yes | yes | yes | yes | yes | yes |
-| worst static phase error | 19.7 ps | 19.6 ps | 21.9 ps | 11.7 ps | 29.3 ps | 14.0 ps |
-| mean static phase error | -7.8 ps | -13.4 ps | -3.1 ps | -1.9 ps | -12.1 ps | -3.1 ps |
-| cycles to settle within ±40 ps | 28.7 | 25.8 | 41.6 | 29.7 | 42.7 | 27.6 |
-| overshoot of the lock transient | 18.3 % | 24.0 % | 20.6 % | 14.5 % | 14.4 % | 22.4 % |
-| code, a from design values | 7, 0.138 | 7, 0.110 | 5, 0.140 | 3, 0.133 | 4, 0.150 | 3, 0.166 |
-| K_DL at lock | 756 ps/V | 604 ps/V | 1025 ps/V | 1457 ps/V | 1321 ps/V | 1827 ps/V |
-| vctrl in lock | 1.099 V | 1.182 V | 0.960 V | 1.001 V | 1.065 V | 0.894 V |
+| worst static phase error | 19.7 ps | 28.3 ps | 15.9 ps | 25.1 ps | 14.9 ps | 12.5 ps |
+| mean static phase error | -6.3 ps | -7.5 ps | -3.4 ps | -6.9 ps | -3.0 ps | -3.7 ps |
+| cycles to settle within ±40 ps | 34.8 | 48.8 | 30.6 | 34.6 | 37.7 | 26.5 |
+| overshoot of the lock transient | 25.9 % | 20.4 % | 30.1 % | 24.9 % | 19.0 % | 17.9 % |
+| code, a from design values | 3, 0.136 | 5, 0.148 | 3, 0.132 | 2, 0.176 | 2, 0.141 | 1, 0.145 |
+| K_DL at lock | 1497 ps/V | 1086 ps/V | 1455 ps/V | 2583 ps/V | 2073 ps/V | 3193 ps/V |
+| vctrl in lock | 0.945 V | 1.074 V | 0.831 V | 1.037 V | 1.090 V | 0.997 V |
 
-The power, with the fast line at 800 MHz, is 6.453 mW at tt (missed, at most 6 mW), 6.11 mW at ss and 6.76 mW at ff:
-the stronger line draws about 0.8 mA more through the regulator (power-extracted-line note). The table below is
-the schematic line before the layout.
+The power, with the fast line at 800 MHz, is 6.221 mW at tt (missed, at most 6 mW), 5.947 mW at ss and 6.623 mW at
+ff: the stronger line draws about 0.8 mA more through the regulator (power-extracted-line note). The bench took 988,
+912 and 1355 s of CPU at tt, ss and ff. The table below is the schematic line before the layout.
 
 | figure | fast tt | fast ss | fast ff | slow tt | slow ss | slow ff |
 |---|---|---|---|---|---|---|
@@ -362,12 +377,13 @@ the schematic line before the layout.
 | CPU of the bench (both runs and six pilots) | 958 s | 917 s | 1256 s | |
 
 Power counts the regulator, bias, phase buffers and their 20 fF loads. A first-order loop does not overshoot, and this
-one overshoots by 12 to 21 %: the delay lags vctrl by about 2 ns (line_lag), and near zero error the PFD and pump
+one overshoots by 12 to 21 % on the schematic and 18 to 30 % on the drawn pair: the delay lags vctrl by about 2 ns (line_lag), and near zero error the PFD and pump
 deliver 2.5 to 4.4 times I_cp (model-pfd-charge-gain), so the loop's gain in lock is well above the design a. The
 run at the highest code calibration can keep (`make ringing`, tt, code 7 on both lines) still locks, but with 34 %
 (fast) and 38 % (slow) overshoot and 6 and 11 swings about the settled error beyond ±5 ps; the slow line's worst
 error in the hold is 32.3 ps. That is the ringing the design review's case W1 warned of, and it stays open with the
-line's lag. The lock transients at the three corners are in `plots/lock_transient.png` (`make transients`).
+line's lag. The lock transients at the three corners are in `plots/lock_transient.png`, drawn by
+`benches/plot_loop.py` from the loop runs of the CI run of commit 7c9b7d9 (`make transients` runs the same).
 
 ## Random jitter
 
@@ -385,25 +401,23 @@ evaluated, and the worst is reported. Python integrates each source's phase nois
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
-| random_jitter, rms at CLK8 (estimate) | 1.76 ps | 1.61 ps | 1.75 ps | at most 4 ps |
-| line: stages and control | 1.24 ps (0.62, 1.08) | 1.18 ps (0.70, 0.94) | 1.26 ps (0.49, 1.16) | |
-| regulator | 1.10 ps | 0.93 ps | 1.19 ps | |
-| pump | 0.53 ps | 0.48 ps | 0.15 ps | |
-| buffers | 0.21 ps | 0.32 ps | 0.17 ps | |
-| bias | 0.06 ps | 0.05 ps | 0.07 ps | |
-| worst code, loop gain a | 7, 0.138 | 7, 0.126 | 0, 0.116 | |
-| K_DL at the lock point | 861 ps/V | 662 ps/V | 960 ps/V | |
-| kick linearity (-q and 2q against q) | 7.3 % | 4.0 % | 15.8 % | |
+| random_jitter, rms at CLK8 (estimate) | 1.98 ps | 1.88 ps | 2.14 ps | at most 4 ps |
+| line: stages and control | 1.57 ps (0.66, 1.42) | 1.63 ps (0.81, 1.42) | 1.69 ps (0.56, 1.60) | |
+| regulator | 0.88 ps | 0.63 ps | 1.06 ps | |
+| pump | 0.81 ps | 0.59 ps | 0.75 ps | |
+| buffers | 0.23 ps | 0.36 ps | 0.19 ps | |
+| bias | 0.05 ps | 0.03 ps | 0.05 ps | |
+| worst code, loop gain a | 7, 0.208 | 7, 0.290 | 7, 0.267 | |
+| K_DL at the lock point | 1271 ps/V | 1152 ps/V | 1145 ps/V | |
+| kick linearity (-q and 2q against q) | 13.8 % | 5.5 % | 9.3 % | |
 
-The line and the regulator give about nine tenths of the variance at every corner. The regulator's part is the
-thermal noise of its error amplifier's input pair on vreg (about 1.4e-15 V²/Hz at 10 MHz at tt), and the line's
-control part is the noise of its V-to-I replica. In the plot the buffers' and the stages' flicker lead below about
-200 kHz and the pump from there to about 10 MHz. The total peaks near 50 MHz, where the regulator's noise, passed by
-the loop above its bandwidth (about 18 MHz at tt), starts to roll off. These figures are from the `jitter` bench in
-the release run /work/runs/rel1 of commit aef7aae (extracted pair, the model's loop), 411 to 448 s of CPU a corner,
-and equal those of the CI run /work/runs/ci7 of the same commit and of the runs /work/runs/s5/jitter/final_<corner>
-(`signoff sim`). The plot `plots/phase_noise.png` shows the phase noise by source at tt with the totals at ss and
-ff, from the CI run /work/runs/ci7.
+The line and the regulator give most of the variance at every corner, the line's V-to-I control the largest part.
+The regulator's part is the thermal noise of its error amplifier's input pair on vreg, and the line's control part
+is the noise of its V-to-I replica. These figures are from the `jitter` bench (`signoff sim signoff/snetapclock.toml
+jitter --corner CORNER`, extracted pair, the model's loop) with the parameter files refitted by `make params` on
+commit 7c9b7d9, 395 to 477 s of CPU a corner. The plot `plots/phase_noise.png` shows the phase noise by source at tt
+with the totals at ss and ff, from the same runs (`make phase_noise` runs the same). The CI run of commit 7c9b7d9,
+with the parameter files fitted to the pair before the range mend, gave 1.72, 1.55 and 1.90 ps.
 
 The estimate leaves out the input buffer, the line's entry pass gates, the PFD's own timing noise, vreg noise on the
 1.5 stages ahead of CLK0 and the folding of noise above 400 MHz. It assumes the control's gain is shared equally by
@@ -490,9 +504,8 @@ lock or loss count of 0 acts as 1.
 The Verilator bench (`make logic`, `tb/logic_bench.cpp`) closes the logic's loops around a C++ copy of the model's
 equations, reading the model's parameter files of all three corners, and runs 157 cases from the design review (L1,
 L2 with cal_fail, L5, B3, O1, O2, R2, R4, N1, N2, warm starts, lock time, loss of lock, register access). On the
-parameter files refitted to the drawn pair (`make params`, runs /work/runs/s4/params_<corner>) it fails 78 runs
-(`logic`, row logic_bench, missed; CI run /work/runs/ci4). On the schematic fit it failed 77 (run
-/work/runs/lead2/logic_final2): 72 of them kept a code whose gain in lock is above the pole window, because the kick
+parameter files refitted to the redrawn pair (`make params` on commit 7c9b7d9) it fails 78 of 157 runs
+(`logic`, row logic_bench, missed). On the schematic fit it failed 77 (a scratch run, not kept): 72 of them kept a code whose gain in lock is above the pole window, because the kick
 sees the pump's DC current while near zero error the PFD and pump deliver several times that, and five started or
 kicked beyond the line's edge limit, or asked the slow line to lock at 800 MHz. The note logic-bench-open-cases lists them
 with the attempts on the row. The Icarus reset test (`make reset`) leaves no output
@@ -527,29 +540,29 @@ The worst setup path runs from reg_addr to reg_rdata through the combinational r
 worst hold path is the second stage of a synchroniser at the fast corner. Synthesis gives 717 cells with 127
 flip-flops (7196 µm²), and the routed block is 18 530 µm² at 40 % core utilisation. The single tie cell keeps one
 site clear on either side, because its nitride cut breaks npc.2 beside some neighbours. These figures are from the
-routed layout of the logic in the release run /work/runs/rel1 of commit aef7aae (the `flow` bench, 268 s of CPU on
-2 cores), and equal those of the CI run /work/runs/ci7 and of run /work/runs/s5/flow/sim2 (`signoff sim`), whose
-layout `plots/layout_dll_ctrl.png` shows (`make flow_plot`).
+routed layout of the logic in the CI run of commit 7c9b7d9 (the `flow` bench, 332 s of CPU), and equal those of the
+release run of commit aef7aae, whose layout `plots/layout_dll_ctrl.png` shows (`make flow_plot`).
 
 ![dll_ctrl routed](plots/layout_dll_ctrl.png)
 ## Model
 
 The phase-domain model (`doc/model.md`) is fitted at each corner to block simulations of the present cells and runs
-with dll_ctrl co-simulated. On the drawn pair, from `model` and `agreement` in CI run /work/runs/ci4 (model fitted
-to the extracted line; model_agreement compares it with the transistor loop on the extracted line):
+with dll_ctrl co-simulated. On the drawn pair, from `model` and `agreement` in the CI run of commit 7c9b7d9 (model
+fitted to the extracted line; model_agreement compares it with the transistor loop on the extracted line):
 
 | row | tt | ss | ff | limit |
 |---|---|---|---|---|
-| pole_slowest, f_ref/f_pole | 49.8 | 43.4 | 4.23 | at most 50 |
-| pole_fastest, f_ref/f_pole | 26.2 | 22.2 | 1.87 | at least 12 |
-| false_lock, starts that end off lock or with a flag | 18 | 18 | 31 | 0 |
+| pole_slowest, f_ref/f_pole | 28.7 | 25.3 | 20.2 | at most 50 |
+| pole_fastest, f_ref/f_pole | 16.6 | 15.7 | 7.59 | at least 12 |
+| false_lock, starts that end off lock or with a flag | 3 | 3 | 14 | 0 |
 | false_lock_sweep, starts | 32 | 32 | 32 | at least 30 |
-| lock_time, worst start with a line switch | 1.47 µs | 1.65 µs | 1.58 µs | at most 2 µs |
-| model_agreement, error of the model on the phase step | 10.7 % | 28.7 % | 24.2 % | at most 20 % |
+| lock_time, worst start with a line switch | 1.17 µs | 1.23 µs | 1.24 µs | at most 2 µs |
+| model_agreement, error of the model on the phase step | 20.1 % | 31.0 % | 39.8 % | at most 20 % |
 
-pole_slowest is met with 0.2 of margin at tt, where the fast line at 800 MHz ends at code 7 without a late kick, and
-its pump at code 7 is out of headroom near V_hi (model-loop-gain-overshoot note, attempts on the drawn pair). On the
-schematic line, before the layout (runs in /work/runs/model3/final_model_<corner> and final_agree_<corner>, model):
+At tt the model's static error is -17.0 ps, from the PFD's offset at the fast line's lock point (0.95 V), against the
+transistors' -6.8 ps on an 86 ps step, and model_agreement misses by 0.1 %. Before the range mend, with the fast line
+locked higher in its band, it was 10.7 % at tt (model-agreement note). On the schematic line, before the layout
+(scratch runs, not kept, model):
 
 | row | tt | ss | ff | limit |
 |---|---|---|---|---|
@@ -568,23 +581,24 @@ the attempts on each missed row.
 
 ## Sign-off
 
-`signoff run` judges every row of the specification at tt, ss and ff. snetapclock is not signed off. The release
-run /work/runs/rel1 of commit aef7aae (`signoff run --release` on a clean clone) ends in
+`signoff run` judges every row of the specification at tt, ss and ff. snetapclock is not signed off. In the CI run
+of commit 7c9b7d9 (`.ci/run` on a clean clone) the two configurations end in
 
-    SIGNOFF FAIL snetapclock (not signed off): 0 passed; failed: spec, faults; not applicable: lock, logic, liberty, arcs, reference, rebuilt, goals
-    SIGNOFF PASS dline_pair: 5 passed; not applicable: lock, lef, rebuilt, goals
+    SIGNOFF OPEN snetapclock (not signed off): 1 passed; open: spec, faults; not applicable: logic, liberty, arcs, reference, rebuilt, goals
+    SIGNOFF PASS dline_pair: 6 passed; not applicable: lef, rebuilt, goals
 
-for the two configurations. Without `--release`, as CI runs it, snetapclock ends in `SIGNOFF OPEN`, because every
-check that fails is on the pending list. 18 of its 28 rows are met. The rows of the specification that stay missed,
-each with its best figure and the note that records the attempts:
+snetapclock is `SIGNOFF OPEN` because every check that fails is on the pending list. 22 of its 33 spec items are
+met. The release bars were last run on commit aef7aae, before the line was redrawn, and ended in `SIGNOFF FAIL` for
+snetapclock. The rows of the specification that stay missed, each with its figure and the note that records the
+attempts:
 
 | row | best figure | limit | reason | note |
 |---|---|---|---|---|
-| power | 6.453 mW at tt (extracted) | at most 6 mW | the stage widened for the drawn wire draws about 0.8 mA more through the regulator | power-extracted-line |
-| phase_spacing | 24.2 ps (extracted, 20 samples) | at most 15 ps | the kit's threshold spread on the short starving devices and the tap gates | dline-phase-spacing-mismatch |
-| pole_fastest | 1.87 at ff (model) | at least 12 | calibration ends at code 7 at ff, where the PFD's charge near zero gives a loop gain near 1 | model-loop-gain-overshoot |
-| false_lock | 18, 18, 31 (model) | 0 | locks on the period with cal_fail set, because no kick reaches 8T/7 or the kick falls short of the loop's gain | model-false-lock-calibration |
-| model_agreement | 28.7 % at ss (model against the extracted loop) | at most 20 % | the pump's charge in a cycle depends on the cycles before it | model-agreement |
+| power | 6.221 mW at tt (extracted) | at most 6 mW | the stage widened for the drawn wire draws about 0.8 mA more through the regulator | power-extracted-line |
+| phase_spacing | 35.4 ps (extracted, 20 samples; 24.2 ps before the range mend) | at most 15 ps | the kit's threshold spread on the short starving devices and the tap gates | dline-phase-spacing-mismatch |
+| pole_fastest | 7.59 at ff (model) | at least 12 | calibration ends at code 7 at ff, where the PFD's charge near zero gives a loop gain near 1 | model-loop-gain-overshoot |
+| false_lock | 3, 3, 14 (model) | 0 | locks on the period with cal_fail set, because no kick reaches 8T/7 or the kick falls short of the loop's gain | model-false-lock-calibration |
+| model_agreement | 20.1 % at tt, 39.8 % at ff (model against the extracted loop) | at most 20 % | the pump's charge in a cycle depends on the cycles before it | model-agreement |
 | logic_bench | 78 of 157 runs (RTL around the model) | 0 | the kick sees the pump's DC current, not the PFD's charge near zero, and some kicks go beyond the edge limit | logic-bench-open-cases |
 
 The line's own budgets (edge limit, lag, rise and fall, current), the loop's ringing at code 7, the PFD's charge

@@ -6,5 +6,5 @@ the same fault that had parked the emitter at -1.5 GV before it got its clamp (b
 start was fine at that crossing (`bias_startup` 1302 mV), so only the DC solution was wrong.
 
 The PTAT node now has the same smallest pw2nd junction to vss as the emitter, reverse biased in use. `bias_dc` then
-reads 1302.5 mV at that crossing, and tt, ss and ff are unchanged to the 0.1 mV (1292.7, 1282.3 and 1308.7 mV; runs
-/work/runs/lead2/bias_<corner>).
+reads 1302.5 mV at that crossing, and tt, ss and ff are unchanged to the 0.1 mV (1292.7, 1282.3 and 1308.7 mV;
+scratch runs of `bias_dc`, not kept).

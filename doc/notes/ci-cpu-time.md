@@ -1,8 +1,8 @@
 # CI: CPU of the benches against the 180-minute budget
 
 A clean clone's `.ci/run` on 8 cores took 38 min and 13 333 s of CPU (user and system, `/usr/bin/time`), against a
-budget of 180 minutes of CPU, so that a 2-core machine finishes within 120 minutes (/work/runs/ci2/out.txt). The
-benches' own counts, printed by `.ci/run`, three corners each:
+budget of 180 minutes of CPU, so that a 2-core machine finishes within 120 minutes (an earlier CI run). The benches'
+own counts, printed by `.ci/run`, three corners each:
 
 | bench | CPU |
 |---|---|
@@ -36,7 +36,7 @@ Every change keeps the runs, cycles, cases, steps and limits of the benches. Two
   the pump is off until aflc_en rises. The bench prints pfd_current_1_ua and pfd_offset_1_ps in place of the figures
   of codes 0 and 7.
 
-Side by side at tt, old and new tree on the same two cores (runs in /work/runs/cpu/<bench>_pb and <bench>_pa):
+Side by side at tt, old and new tree on the same two cores (scratch runs <bench>_pb and <bench>_pa, not kept):
 
 | bench | before | after | change | figures |
 |---|---|---|---|---|
@@ -73,18 +73,18 @@ step. The ripple step count above is the other candidate, if its figures may mov
 
 Every bench that uses the line now simulates Magic's netlist of the drawn pair: 1360 transistor fingers and about
 2700 capacitors, most of them coupling, against 648 devices in the schematic, and about 1.3 GB of memory for each
-ngspice process. In the CI run of commit 0abeae7 (/work/runs/ci3) the loop took 1298 s at tt and 1672 s at ff, and a
-spacing sample 170 to 320 s, twenty of them at tt. A netlist with each device's fingers merged ran the pair bench in
+ngspice process. In the CI run of commit 0abeae7 the loop took 1298 s at tt and 1672 s at ff, and a spacing sample
+170 to 320 s, twenty of them at tt. A netlist with each device's fingers merged ran the pair bench in
 less than half the time, but it was 3 % fast at ss (layout-merged-fingers), so it is not used. The budget is open.
 Sixteen such processes at once need about 20 GB; a machine with less memory must run `signoff` with fewer jobs.
 
-The CI run of commit 4184216 (/work/runs/ci4, a clean clone with an empty HOME, alone on the machine) took 51 minutes
+The CI run of commit 4184216 (a clean clone with an empty HOME, alone on the machine) took 51 minutes
 on 8 cores and counted 16 059 s: the loop 906 to 1356 s a corner, the agreement bench 666 to 877 s, the model 536 to
 732 s, the lines 505 to 654 s, the ripple 425 to 505 s, the 20 spacing samples 2552 s together, and the faults 2787 s
 (the model at three corners for the capacitor fault, the ripple at three corners for the regulator fault). No bench
 was made cheaper in this run, and the budget stays open.
 
-The release run of commit aef7aae (/work/runs/rel1, a clean clone, 8 cores, with two block simulations beside it)
-took 49 minutes and counted 14 639 s. It adds the jitter estimate (412 to 448 s a corner) and the logic's flow
-(268 s), and the spacing samples came to 2086 s against 2552 s in ci4 with the same figures. No bench was made
-cheaper, and the budget stays open.
+The release run of commit aef7aae (`signoff run --release` on a clean clone, 8 cores, with two block simulations
+beside it) took 49 minutes and counted 14 639 s. It adds the jitter estimate (412 to 448 s a corner) and the logic's
+flow (268 s), and the spacing samples came to 2086 s against 2552 s in the CI run of commit 4184216 with the same
+figures. No bench was made cheaper, and the budget stays open.

@@ -3,14 +3,14 @@
 The pump keeps its UP and DN sources on at every code and steers them to the dump between pulses, and in lock
 every steering pair of every enabled group switches once a cycle. At 800 MHz and tt it draws 0.65 to 0.68 mW at
 code 7 against the 0.50 mW that snetapclock architecture (Blocks) gives it, and 0.32 mW at code 0 (`cpump_static`,
-/work/runs/pump_power/run_base). We measured where the current goes and made three attempts on a scratch copy of
+scratch run run_base, not kept). We measured where the current goes and made three attempts on a scratch copy of
 the pump. Every figure in this note is a schematic simulation at tt.
 
 ## Where the current goes
 
 We gave each class of device in the pump its own supply source and ran the `cpump_static` circuit with vctrl held
-at 1.0 V and no phase offset, averaged over the bench's window of three cycles (/work/runs/pump_power/bd_base,
-and /work/runs/pump_power/bd_fine for each driver chain).
+at 1.0 V and no phase offset, averaged over the bench's window of three cycles (scratch runs bd_base,
+and bd_fine for each driver chain, not kept).
 
 | part | code 0 | code 7 |
 |---|---|---|
@@ -39,7 +39,7 @@ A2 contains A1, and A3 contains A2.
   made longer (PMOS 1.5/2 µm, NMOS 0.8/4.2 µm) so that both cascode voltages stay within 7 mV of their old values.
   The follower's tail is 5 µA and its class-A sink 10 µA, so the four output copies still run at the mirror's
   current density. A first try that halved the diodes' widths instead left pcascode 56 mV higher, which is 56 mV
-  less across the UP sources (/work/runs/pump_power/pre_a1_static), and was dropped. A reference replica at half
+  less across the UP sources (scratch run pre_a1_static), and was dropped. A reference replica at half
   size, tried in a screening run, left the UP units 12 % below the DN units.
 - A2 adds lighter drivers. In every strong stack of the second stages, the device on the first stage's output is
   0.35 times as wide and the enable device under it four times as wide. The enable gate is static, so its width
@@ -47,10 +47,10 @@ A2 contains A1, and A3 contains A2.
   stages go from 1/0.5 µm to 0.84/0.42 µm and are still equal on every PFD output.
 - A3 removes the split branches and their gate-load dummies from A2.
 
-The settling offsets and the power from `cpump_static` are given at vctrl 0.78, 1.00 and 1.26 V. The run folders
-are under /work/runs/pump_power.
+The settling offsets and the power from `cpump_static` are given at vctrl 0.78, 1.00 and 1.26 V. The runs are
+scratch runs, not kept.
 
-| pump | run folder | power, code 0 | power, code 7 | offset, code 0 | offset, code 7 | static_worst_ps |
+| pump | scratch run | power, code 0 | power, code 7 | offset, code 0 | offset, code 7 | static_worst_ps |
 |---|---|---|---|---|---|---|
 | present | run_base | 0.320 / 0.322 / 0.325 mW | 0.654 / 0.664 / 0.677 mW | -0.12 / +2.58 / +9.92 ps | -4.41 / -4.37 / -2.55 ps | 9.92 |
 | A1 | a1_static | 0.274 / 0.276 / 0.278 mW | 0.607 / 0.617 / 0.630 mW | -0.08 / +2.61 / +9.97 ps | -4.34 / -4.55 / -2.72 ps | 9.97 |
@@ -58,7 +58,7 @@ are under /work/runs/pump_power.
 | A3 | a3_nosplit | 0.203 / 0.204 / 0.206 mW | 0.464 / 0.472 / 0.484 mW | -0.01 / -2.87 / +0.11 ps | -0.30 / -2.35 / +1.32 ps | 2.87 |
 
 The charge per picosecond of phase offset comes from `cpump_static`, and the supply current at 1.0 V and code 7
-from the split-supply circuit, in the `bd` folder of each run folder.
+from the split-supply circuit, in the `bd` part of each run.
 
 | pump | charge per ps, code 0 | charge per ps, code 7 | code 7 supply current | first / second stages |
 |---|---|---|---|---|
@@ -83,7 +83,7 @@ The attempts cost the following.
   by 11 %, which we have not traced further. The follower is slower. After a forced DN pulse of 7T/8 at code 7 with
   vctrl held, the dump, averaged over a cycle, peaks 82 mV above vctrl (present pump 79 mV) and rings back to
   33 mV below it at about 25 ns, where the present pump swings to 47 mV below at about 19 ns
-  (/work/runs/pump_power/kick_a1 and kick_base). The sink of 10 µA now sits below the 19 µA of UP current at
+  (scratch runs kick_a1 and kick_base). The sink of 10 µA now sits below the 19 µA of UP current at
   code 1, which 20 µA covered.
 - A2 meets 0.50 mW only at 0.78 V, and draws 0.508 and 0.527 mW at 1.00 and 1.26 V. The code-7 offsets move to
   +0.7 to +3.2 ps. Code 0 at 1.26 V goes from 9.9 to 11.6 ps, a figure that already misses the 3 ps share for

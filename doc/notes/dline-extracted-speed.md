@@ -38,7 +38,7 @@ The wire also raised the floor from 499 to 845 ps (566 to 960 ps at ss). At 850 
 ## Attempts
 
 Scratch runs scaled the devices of the extracted netlist in place, with the wire kept. The drawn candidates
-were extracted from the full pair. The runs are in /work/runs/speed.
+were extracted from the full pair. The runs were not kept.
 
 | change | corner | delay at V_hi | floor |
 |---|---|---|---|
@@ -62,8 +62,8 @@ to bring the trip point back, for 2 ps at tt and 10 ps at ss.
 
 ## Result
 
-Figures on the extracted pair. `lines` was run with the extracted dline_pair in place of its schematic (runs
-r5_lines_ext_* in /work/runs/speed).
+Figures on the extracted pair. `lines` was run with the extracted dline_pair in place of its schematic (scratch
+runs r5_lines_ext_*, not kept).
 
 | figure | tt | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|

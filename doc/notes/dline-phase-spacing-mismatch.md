@@ -29,7 +29,7 @@ A rising CLK edge passes through these devices:
 We found the shares by keeping the mismatch on one group of devices at a time. The kit's device subcircuits were
 copied under new names with the mismatch term multiplied by zero, so every device still draws its random number
 and the other devices keep their values in each sample. The table gives the rms of the 48 random parts of six
-samples (schematic, tt, runs in /work/runs/spacing).
+samples (schematic, tt, scratch runs not kept).
 
 | devices with mismatch | present sizes | after the phase_buf change and d4ee6b8 sizes (a6) |
 |---|---|---|
@@ -113,12 +113,12 @@ A rail NMOS of 1.26 um in the extracted netlist takes the six samples from 10.6 
 22.1 ps (rms 8.0 ps, run x_r126). It costs 2.6 % of line delay: the pair bench at ss_125C_1v71 gives 843.8 MHz as
 drawn and 822.6 MHz with 1.26 um (pair_ss_x_l050, pair_ss_x_r126), against at least 800 MHz.
 
-The CI run of commit 0abeae7 (/work/runs/ci3, the same cells) gives 7.8 to 28.4 ps on its 20 samples, 13 above
+The CI run of commit 0abeae7 (the same cells) gives 7.8 to 28.4 ps on its 20 samples, 13 above
 15 ps, with 7.0 to 7.1 ps systematic and 8.5 to 23.2 ps random. The row stays open: what is left is the spread of
 the line's short starving devices and of the tap gates, which the range cannot afford to lengthen.
 
 With the fixed share of the control current widened for the K_DL ratio (2.2 and 1.5 um, ldo-line-current), the CI
-run of commit 4184216 (/work/runs/ci4) gives 8.8 to 24.2 ps on the same 20 seeds, 15 above 15 ps, with 7.0 ps
+run of commit 4184216 gives 8.8 to 24.2 ps on the same 20 seeds, 15 above 15 ps, with 7.0 ps
 systematic and up to 23.3 ps random. The worst sample fell by 4.2 ps and more samples lie just above 15 ps; the
 widths were not chosen for the spacing, and the row stays open on the same cause.
 

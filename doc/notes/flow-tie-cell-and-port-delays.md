@@ -19,6 +19,6 @@ CTS (`SKIP_CTS_REPAIR_TIMING`), and `flow/post_cts.tcl` reads the SDC again with
 clock, repairs timing with 0.1 ns of hold margin and places the repaired cells.
 
 With both fixes the routed block has 0 route violations, 0.261 ns of setup slack at the slow corner and 0.142 ns
-of hold slack at the fast corner with a 5 % derate (release run /work/runs/rel1, routed layout). The figures of
+of hold slack at the fast corner with a 5 % derate (release run of commit aef7aae, routed layout). The figures of
 the runs before the fixes were kept in a run folder of the last session that was lost when its machine was shut
 down, so they are not repeated here.

@@ -2,8 +2,8 @@
 
 The `jitter` bench reads the impulse sensitivity of a node as the shift of one CLK8 (or obs8) edge after a charge
 kick, against the edges of the cycles either side, which carry no kick. The first version took the mean of the two
-neighbours and began kicking after five reference cycles. On the extracted pair at tt (dev runs in
-/work/runs/s5/jitter/dev1) two things were wrong with it.
+neighbours and began kicking after five reference cycles. On the extracted pair at tt (scratch
+development runs, not kept) two things were wrong with it.
 
 ## Causes
 
@@ -18,7 +18,7 @@ neighbours and began kicking after five reference cycles. On the extracted pair 
 - The bench aimed each kick at the node's crossing that came last within half a period before the tap it feeds
   turned. At ss_125C_1v71 the tap's buffer trips early on the slow starved edge, so CLK5 rose 696 ps after the
   crossing of b4 that drives it and only 111 ps after the crossing of the other wave, and both rails were aimed at
-  rising crossings (signoff sim at ss, /work/runs/s5/jitter/old).
+  rising crossings (signoff sim at ss, a scratch run, not kept).
 
 ## Fix
 

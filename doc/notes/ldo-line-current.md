@@ -2,14 +2,14 @@
 
 Since the line's stage was made stronger (dline-extracted-speed), the fast line draws 1.4 to 1.5 mA from vreg at its
 lock point, where the regulator was drawn for about 0.9 mA (ldo-load-step). The `lines` bench then read a K_DL
-ratio of 9.65 for the fast line at ss_125C_1v71 on the extracted pair (1188 ps/V at V_lo, 123 ps/V at V_hi, run
-/work/runs/speed/r5_lines_ext_ss_125C_1v71), while the same points with vreg held by a source gave 2.93. The held
-and regulated runs agreed at tt, so we suspected that the regulator lost vreg at ss, 1.71 V and 125 C.
+ratio of 9.65 for the fast line at ss_125C_1v71 on the extracted pair (1188 ps/V at V_lo, 123 ps/V at V_hi,
+scratch run r5_lines_ext_ss_125C_1v71, not kept), while the same points with vreg held by a source gave 2.93. The
+held and regulated runs agreed at tt, so we suspected that the regulator lost vreg at ss, 1.71 V and 125 C.
 
 ## The regulator at the larger load
 
 The regulator holds vreg under the larger current at every corner we ran. The figures below are from the
-schematic regulator and bias with a current sink on vreg (scratch decks in /work/runs/kdl/dc).
+schematic regulator and bias with a current sink on vreg (scratch decks, not kept).
 
 | figure | ss_125C_1v71 | tt |
 |---|---|---|
@@ -56,12 +56,12 @@ and 1230 ps/V from launch to launch. With vreg held it settles to 1124.7 ps/V by
 
 ## Attempts
 
-Runs at ss_125C_1v71 on the extracted pair, in /work/runs/kdl unless named. Probe decks are the bench's own band
-decks with vreg and the regulator nodes written out.
+Scratch runs at ss_125C_1v71 on the extracted pair, not kept. Probe decks are the bench's own band decks with vreg
+and the regulator nodes written out.
 
 | run | netlist | change | fast K_lo, K_hi | fast ratio |
 |---|---|---|---|---|
-| /work/runs/speed/r5_lines_ext_ss_125C_1v71 | r5 | bench as it was | 1188, 123.1 | 9.65 |
+| r5_lines_ext_ss_125C_1v71 | r5 | bench as it was | 1188, 123.1 | 9.65 |
 | probe/ss_held | r5 | the same band deck, vreg held at 1.48768 V | last edges: 1178, 157 | about 7.5 |
 | probe/ss_reg, probe/ss_held | r5 | read on the same launch, four periods | 1188, 391 | 3.04, held 3.01 |
 | probe/ss_reg_c12 | r5 | twelve periods, same launch, regulator | 1293, 448 | 2.89 |
@@ -112,8 +112,8 @@ edge to edge. The band ends become 0.4 to 1.7 % longer, because the line has set
 On Magic's netlist of the pair the K_DL ratio of the `lines` bench is 3.47 for the fast line at ss_125C_1v71
 (1460 ps/V at V_lo, 421.4 ps/V at V_hi) and 3.12 for the slow line at ff_n40C_1v89 (2029 and 650.3 ps/V), against
 the specification's 3. It is 2.61 at tt. The schematic met the row, and so did the netlist with merged fingers
-(held_head_ss above, 2.603 at ss with 1121 and 430.7 ps/V). Between those runs and CI run /work/runs/ci3 the
-benches moved to Magic's netlist and the phase buffer's clock input was widened. We did not separate the two.
+(held_head_ss above, 2.603 at ss with 1121 and 430.7 ps/V). Between those runs and the CI run of commit 0abeae7
+the benches moved to Magic's netlist and the phase buffer's clock input was widened. We did not separate the two.
 
 ### Cause
 
@@ -127,10 +127,11 @@ alone and did not probe the device currents.
 
 ### Attempts
 
-Each run is a copy of the CI band deck (`fast_band` or `slow_band` of /work/runs/ci3) with XMMIN and XMMINN of one
-line resized in Magic's netlist (XMMINN a third of XMMIN, junction areas scaled as in the schematic). The band
-period follows the delay at each end, as the bench's first pass would set it, and the points are read as the bench
-reads them. The runs are in /work/runs/kdl2. Band ends are the delay D at V_lo and V_hi.
+Each run is a copy of the CI band deck (`fast_band` or `slow_band` of the CI run of commit 0abeae7, ci3 in the
+table) with XMMIN and XMMINN of one line resized in Magic's netlist (XMMINN a third of XMMIN, junction areas scaled
+as in the schematic). The band period follows the delay at each end, as the bench's first pass would set it, and the
+points are read as the bench reads them. The runs are scratch runs, not kept. Band ends are the delay D at V_lo and
+V_hi.
 
 | run | line, corner | XMMIN, XMMINN (um) | K_DL at V_lo, V_hi (ps/V) | ratio | D at V_lo | D at V_hi |
 |---|---|---|---|---|---|---|
@@ -189,8 +190,8 @@ The power row at tt was not run.
 
 The fix is drawn: XMMIN 2.2 um on the fast line and 1.5 um on the slow line, XMMINN a third of each (0.73 and
 0.5 um drawn), in `layout/dline_pair.tcl` and the schematic. DRC and LVS are clean and the pair bench reads 855.8 MHz
-at ss (`signoff run signoff/dline_pair.toml`, /work/runs/s4/dline_pair_run). The `lines` bench on the extracted pair
-(`signoff sim`, runs /work/runs/s4/kdl_lines_<corner>):
+at ss (`signoff run signoff/dline_pair.toml`, a scratch run, not kept). The `lines` bench on the extracted pair
+(`signoff sim`, scratch runs, not kept):
 
 | figure | tt | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|

@@ -6,7 +6,7 @@ coupling pairs, so its pole, together with nstarve's, sets how fast the line del
 settle within 10 % of a vctrl step in 1.25 ns (snetapclock architecture, section Line, and case W1 of the design
 review). The `lines` bench prints this as `*_lag_ns`.
 
-The present cell settles in 2.1 to 3.0 ns (schematic, `lines`, runs /work/runs/line/b7_*):
+The present cell settles in 2.1 to 3.0 ns (schematic, `lines`, scratch runs b7_*, not kept):
 
 | line | tt | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|
@@ -20,7 +20,7 @@ d1_slow_lag_tt (slow line, 600 MHz). The scripts printed their figures to the te
 waveforms (wave.txt) again with the bench's own settling measure. For the present cell this gives 2.11 ns
 (g0_fast_lag_tt), as the bench does.
 
-Runs in /work/runs/line/exp/runs, before the present cell:
+Scratch runs before the present cell, not kept:
 
 | run | change | vctrl | settling | line current |
 |---|---|---|---|---|
@@ -35,7 +35,7 @@ Runs in /work/runs/line/exp/runs, before the present cell:
 | lagD_lagc_tt | P replica 3.2 um, narrower control, N branch at a third | 1.17 V | 3.33 ns | 831 uA |
 | lagE_lagc_tt | P replica 5 um, N branch at a third, copy 2.4 um (taken into the cell) | 1.17 V | 2.19 ns | 890 uA |
 
-Runs in /work/runs/line2/exp/runs, on the present cell at the fast line's lock point:
+Later scratch runs on the present cell at the fast line's lock point, not kept:
 
 | run | change | settling | line current |
 |---|---|---|---|
@@ -65,6 +65,6 @@ pass partly at the old delay. That leaves about 0.13 ns of the 1.25 ns for the c
 ## On the drawn pair
 
 The starving buses carry 54 fF of wire each on the drawn pair and the stage is about 1.5 times wider, so the lag is
-now 4.62 ns at tt and 5.35 ns at ss (/work/runs/speed/r5_lines_ext_tt, /work/runs/kdl/lines_head_ss). Doubling the
-P replica together with the control devices gave 3.33 ns against 3.17 ns in one scratch run at tt
-(/work/runs/speed/status.md), so the wider replica is not the cure; the lag stays open.
+now 4.62 ns at tt and 5.35 ns at ss (scratch runs r5_lines_ext_tt and lines_head_ss, not kept). Doubling the P
+replica together with the control devices gave 3.33 ns against 3.17 ns in one scratch run at tt, not kept either, so
+the wider replica is not the cure; the lag stays open.

@@ -7,8 +7,8 @@ D = 1.4T at every corner (snetapclock architecture, section Line, and case R2 of
 bench lowers vctrl at a fixed period and prints the largest D/T that still reaches CLK8 (`*_edge_limit_45`,
 `*_edge_limit_55`).
 
-The present cell reaches 1.12 to 1.35 (schematic, `lines`, runs /work/runs/line/b7_tt, b7_ss_125C_1v71 and
-b7_ff_n40C_1v89):
+The present cell reaches 1.12 to 1.35 (schematic, `lines`, scratch runs b7_tt, b7_ss_125C_1v71 and b7_ff_n40C_1v89,
+not kept):
 
 | line and duty | tt | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|
@@ -19,10 +19,10 @@ b7_ff_n40C_1v89):
 
 ## Attempts on record
 
-The scratch runs are in /work/runs/line/exp/runs. Each holds the fast line at tt on an ideal 1.5 V vreg with an
+The scratch runs were not kept. Each holds the fast line at tt on an ideal 1.5 V vreg with an
 800 MHz reference and lowers vctrl in steps. The figure is the largest D/T carried before the first lost edge. The
 scripts printed their results to the terminal only, so we read the saved waveforms again with the same edge judge.
-Runs e5 to e8 each change one thing from e2. The bench runs are in /work/runs/line.
+Runs e5 to e8 each change one thing from e2. The bench runs of `lines` were not kept either.
 
 | run | change | 45 % | 55 % |
 |---|---|---|---|
@@ -40,7 +40,7 @@ Runs e5 to e8 each change one thing from e2. The bench runs are in /work/runs/li
 Four more runs (es0_tt to es3_tt) drove the line from ideal reference edges at 45 % only, with 16 um starving
 PMOS. Without cross coupling the limit fell to 1.10, with it the line reached 1.33, a 7 um rail PMOS lost edges at
 every point, and a 1.5 um rail NMOS gave 1.22. The duty runs (d1 to d6, e3, e8 and cur) trace the duty along the
-line and give no limit. The runs in /work/runs/line2 do not touch the edge limit.
+line and give no limit. The later scratch runs on the present cell do not touch the edge limit.
 
 Note that b2_tt and b3_tt hold the same cell and read 1.32 / 1.23 and 1.25 / 1.25, because the bench was revised
 between them. Differences under about 0.07 between bench runs of that period are not a design effect.
@@ -54,5 +54,5 @@ input buffer and the entry were trimmed for duty (dline-input-duty). The range n
 that delay the slow edges of a starved inverter on 1.5 V let the short phase shrink below a stage delay within the
 eleven stages in every run on record. The limit is open.
 
-On the drawn pair the limit reads 1.246T at tt and 1.233T at ss (/work/runs/speed/r5_lines_ext_tt,
-/work/runs/kdl/lines_head_ss), as on the schematic.
+On the drawn pair the limit reads 1.246T at tt and 1.233T at ss (`lines` on the extracted pair, scratch runs
+r5_lines_ext_tt and lines_head_ss, not kept), as on the schematic.

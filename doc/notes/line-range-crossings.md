@@ -61,7 +61,7 @@ the K_DL ratio at ff, -40 °C, and the foot at ff, 125 °C, 1.89 V has the least
 ## Result
 
 The lines bench on the redrawn pair (`make crossings` and `signoff sim signoff/snetapclock.toml lines --corner tt`
-on commit COMMIT_X, Magic's extraction of the layout) covers 600 to 800 MHz at every crossing. The ss rows carry high
+on commit 2d5e8e4, Magic's extraction of the layout) covers 600 to 800 MHz at every crossing. The ss rows carry high
 R and C and the ff rows low R and C, as the ss and ff corners do.
 
 | process | vdd | temperature | fast line at V_hi | slow line at V_lo | overlap | K_DL ratio, worse line | starved share |
@@ -89,3 +89,14 @@ floor run at 0.7 of that delay carried no edge, and the lines bench now runs it 
 What the mend cost: the pair grows from 4841 to 5699 µm², its row from 12 to 14.6 µm, and each starving bus from 54
 to 60 fF of wire with twice the P starving gates. At tt the slowest line's lag rises from 5.29 to 5.52 ns, the edge
 limit falls from 1.24 to 1.22 T, and the fast line's current at its lock point falls from 1505 to 1469 µA.
+
+The fast line now locks 800 MHz lower in its band (vctrl 0.94 V at tt), and the loop rows moved with it in the CI
+run of commit 7c9b7d9:
+
+- phase_spacing rose from 24.2 to 35.4 ps at tt, both over the 15 ps limit.
+- model_agreement at tt rose from 10.7 to 20.1 %, just over its 20 % limit. The model's static error at the new lock
+  point is -17.0 ps against the transistors' -6.8 ps.
+- power at tt fell from 6.453 to 6.221 mW, pole_fastest at ff rose from 1.87 to 7.59, and the false locks fell from
+  18, 18 and 31 to 3, 3 and 14.
+
+The loop keeps lock on both lines at every corner, and every other row met before is met again.

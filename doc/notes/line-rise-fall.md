@@ -7,21 +7,21 @@ corner leaves a mismatch at the others. Rise and fall of a stage must match with
 section Line). The `lines` bench reads the rail a inverter from stage 4 to stage 5 at V_hi and prints the size of the
 mismatch (`*_rise_fall_pct`).
 
-The present cell meets the goal at tt only (schematic, `lines`, runs /work/runs/line/b7_*):
+The present cell meets the goal at tt only (schematic, `lines`, scratch runs b7_*, not kept):
 
 | line | tt | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|
 | fast | 1.1 % | 10.5 % | 6.8 % |
 | slow | 1.6 % | 15.8 % | 6.8 % |
 
-With sign, the fast line reads +2.0 % at tt, -9.7 % at ss and +7.6 % at ff at V_hi less 20 mV (band_g0_fast_tt,
-band_g0_fast_ss and band_g0_fast_ff in /work/runs/line2/exp/runs), so ss and ff lie on opposite sides.
+With sign, the fast line reads +2.0 % at tt, -9.7 % at ss and +7.6 % at ff at V_hi less 20 mV (scratch runs
+band_g0_fast_tt, band_g0_fast_ss and band_g0_fast_ff, not kept), so ss and ff lie on opposite sides.
 
 ## Attempts on record
 
-The scratch runs are in /work/runs/line/exp/runs and print the signed mismatch of the same inverter on the fast
-line at vctrl = 1.0 V with vreg ideal at 1.5 V (positive when the rise is slower). The bench runs are in
-/work/runs/line and print its size at V_hi. Later runs of the same name wrote several candidate files again (c2, c3,
+The scratch runs, which were not kept, print the signed mismatch of the same inverter on the fast line at
+vctrl = 1.0 V with vreg ideal at 1.5 V (positive when the rise is slower). The bench runs of `lines`, not kept
+either, print its size at V_hi. Later runs of the same name wrote several candidate files again (c2, c3,
 c10, c11, f2 and f3), so the change column is read from the files as kept and agrees with the note dline-rise-fall.
 
 | run | change | tt | ss | ff |
@@ -49,6 +49,6 @@ about 17 points from ss to ff at V_hi, with the two on opposite sides. The tap s
 since each tap interpolates between a rising and a falling rail transition, and the taps read 2.4 to 4.5 % per
 stage (`*_tap_rise_fall_pct`). The 2 % goal is open at ss and ff.
 
-On the drawn pair the worse stage reads 1.77 % at tt, 13.97 % at ss and 9.39 % at ff (lines on the extracted pair,
-/work/runs/speed/r5_lines_ext_*, /work/runs/kdl/lines_head_ss). The stage's five-finger layout did not change
-the spread between the corners.
+On the drawn pair the worse stage reads 1.77 % at tt, 13.97 % at ss and 9.39 % at ff (`lines` on the extracted pair,
+scratch runs r5_lines_ext_* and lines_head_ss, not kept). The stage's five-finger layout did not change the spread
+between the corners.

@@ -16,8 +16,8 @@ code.
 
 A case that sets a loop gain now scales the DC currents, pfd_current and the charge table together. A case that
 sets a static phase error shifts the charge law, so the loop settles at that error at code 0. On the fitted files the
-bench change alone took the failures from 33 to 28, most of them O2 (runs /work/runs/logic2/run_m2_oldbench and
-newbench_oldrtl).
+bench change alone took the failures from 33 to 28, most of them O2 (scratch runs run_m2_oldbench and
+newbench_oldrtl, not kept).
 
 Two parts of the model are not followed, because they are faults of the model deck, not of the loop:
 

@@ -1,8 +1,9 @@
 # Logic bench: cases the fitted circuits still miss
 
-On the parameter files first fitted to the present circuits, the logic bench failed 7 of its 157 runs (run
-/work/runs/logic2/final1); on the committed fit it fails 77 (run /work/runs/lead2/logic_final2, below). Each of them comes from a circuit figure that the logic cannot work around,
-and each stays in the bench as a miss until the circuit changes.
+On the parameter files first fitted to the present circuits, the logic bench failed 7 of its 157 runs (scratch run
+final1, not kept); on the committed fit it fails 77 (scratch run logic_final2, not kept, below). Each of them comes
+from a circuit figure that the logic cannot work around, and each stays in the bench as a miss until the circuit
+changes.
 
 | case | result | circuit figure behind it |
 |---|---|---|
@@ -39,10 +40,10 @@ each a full run of the bench on the fitted parameter files:
 | 7 | the loop's law back to the pass from the late side, which the transistor loop follows (model-agreement); the pole current still the slope of the mean of both passes | 78 |
 | 8 | an asserted comparator at a warm start is ignored for up to 96 ticks instead of 32 (logic-warm-start-pull-time) | 77 |
 
-The seventh fit is the one committed; the eighth row is its run with the logic as committed
-(/work/runs/lead2/logic_final2). Its pole current, the PFD and pump's charge per second of
-error near zero, is about 2.5 times the pump's DC current at tt (code 1), where the first fits had 1.6 times. The calibration kick measures the DC current over a 7T/8 pulse, so the
+The seventh fit is the one committed; the eighth row is its run with the logic as committed (scratch run logic_final2).
+Its pole current, the PFD and pump's charge per second of error near zero, is about 2.5 times the pump's DC current at
+tt (code 1), where the first fits had 1.6 times. The calibration kick measures the DC current over a 7T/8 pulse, so the
 code it keeps leaves the loop's gain in lock well above the pole window: 62 of the O2 runs, 9 of L2 and O1 end at a
-from 0.40 to 0.72 against at most 0.407. Five are the line's cases of the table above. All
-come from one circuit figure, the PFD and pump's charge per ps near zero against their DC current
-(model-pfd-charge-gain), and the line's edge limit; the logic cannot measure the first with a kick.
+from 0.40 to 0.72 against at most 0.407. Five are the line's cases of the table above. All come from one circuit
+figure, the PFD and pump's charge per ps near zero against their DC current (model-pfd-charge-gain), and the line's
+edge limit; the logic cannot measure the first with a kick.

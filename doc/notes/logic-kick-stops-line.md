@@ -5,7 +5,7 @@ edge-loss limit during the kick (1.18 to 1.25T at 800 MHz, against the 1.4T the 
 line stops. A stopped line neither forces nor compares, so vctrl stays where the kick left it and the line never
 starts again by itself.
 
-In the logic bench on the fitted parameters (model/params of 04:11, run /work/runs/logic2/newbench_oldrtl), the
+In the logic bench on the fitted parameters (model/params of 04:11, scratch run newbench_oldrtl, not kept), the
 edge monitor then reported a missing-edge event and reset vctrl to VMID. The relock kicked at code 0 again, the line
 stopped again, and this second event before lock counted as cmp_hi, which sets range_fail on the fast line. A
 slow-line start switched to the fast line instead. With a weak loop the stop came at a high code (code 6 at ss), a
@@ -24,6 +24,6 @@ A stop after a kick is now part of the calibration, not of the line selection:
 - The stop is counted in the event count and the sticky flag, but it is not the pending event that makes a second
   one count as cmp_hi.
 
-The 21 cases pass (run /work/runs/logic2/final1). A loop strong enough to stop the line at code 0 keeps code 0
+The 21 cases pass (scratch run final1, not kept). A loop strong enough to stop the line at code 0 keeps code 0
 without cal_fail, because late3 (4T/3) lies beyond the edge-loss limit and is never seen. This leaves case CF open
 until the line carries its kick.

@@ -27,5 +27,5 @@ The longest is 83 ticks, or 85 with the synchroniser, so the allowance is now 96
 clear still ends it at once. The cost falls on a line that cannot reach the reference at all: the warm start of a
 slow line too slow for 800 MHz now switches 64 ticks later and locks after 195 ticks (1.95 µs).
 
-The whole bench (run /work/runs/logic3/fix1) fails 77 of 157 runs instead of 78. The WS case passes and locks on the
+The whole bench (scratch run fix1, not kept) fails 77 of 157 runs instead of 78. The WS case passes and locks on the
 fast line after 137 ticks, and no other case changes.

@@ -7,8 +7,8 @@ read 10 µA and 0.44 pF, the loop capacitance with the gates and junctions on vc
 vctrl node (model-agreement).
 
 With the right codes the loop locks at every corner, but the transient overshoots by 12 to 21 % at a of 0.13 to 0.16
-by design values (/work/runs/lead2/loop_<corner>), and a first-order loop should not overshoot at all. Two things
+by design values (scratch runs loop_<corner>, not kept), and a first-order loop should not overshoot at all. Two things
 raise the loop's gain near lock above its design value: the line's delay lags vctrl by 2.1 to 3.0 ns (line-control-lag),
 and near zero error the PFD and pump deliver 2.5 to 4.4 times I_cp (model-pfd-charge-gain). At code 7 on both lines
-(`make ringing`, tt, /work/runs/lead2/ringing_tt) the loop still locks, with 34 and 38 % overshoot and 6 and 11 swings
+(`make ringing`, tt, a scratch run, not kept) the loop still locks, with 34 and 38 % overshoot and 6 and 11 swings
 beyond ±5 ps. This stays open until the lag and the PFD's charge near zero are mended; the bench's figures are kept.

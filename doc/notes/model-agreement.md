@@ -91,9 +91,9 @@ for several cycles. The step (108 against 112 mV of vctrl) and thus c_loop agree
 the step is 11.5 ps against the transistor's 4.5 to 8.5 ps, which wander inside a stretch of the law near zero where
 the charge hardly changes.
 
-Further attempts, each judged on one transistor run per corner (`/work/runs/model3/dev/agree_offline.py`, the model
-step run again on other parameters, transistor runs in /work/runs/model3/first_agree_tt and
-first_agree_ss_125C_1v71; the first row at ss is the bench's own figure with that law). A bench run starts the
+Further attempts, each judged on one transistor run per corner (a scratch script, agree_offline.py, ran the model
+step again on other parameters against the transistor runs first_agree_tt and first_agree_ss_125C_1v71, none of them
+kept; the first row at ss is the bench's own figure with that law). A bench run starts the
 transistors at the model's lock point, so its own figure differs a little from the offline one:
 
 | PFD law | tt | ss |
@@ -105,6 +105,6 @@ transistors at the model's lock point, so its own figure differs a little from t
 
 The pass from the late side is the one the transistor loop follows after a late step, and the observer taps' slow
 edges help at ss but not at tt, so the model keeps the pass from the late side with 40 ps edges. With it the bench
-gives 15.8 % at tt, 27.7 % at ss and 22.1 % at ff_n40C_1v89 (/work/runs/model3/final_agree_*). The mean of both
+gives 15.8 % at tt, 27.7 % at ss and 22.1 % at ff_n40C_1v89 (scratch runs final_agree_*, not kept). The mean of both
 passes gives the pole rows their current (see the note on the PFD's charge gain). A model of the pump's memory, a
 state that carries part of each cycle's charge into the next several, is the remaining step at ss.

@@ -19,14 +19,14 @@ of 8T/7.
 
 ## Attempts in the model
 
-| attempt | ss false locks | ff false locks | runs |
+| attempt | ss false locks | ff false locks | scratch runs, not kept |
 |---|---|---|---|
-| before this round's changes | 8 | not measured | /work/runs/model2/final_model_ss_125C_1v71 |
-| parameters refitted on the present cells | 6 | 16 | /work/runs/model3/dev/set_* |
-| warm-start runs keep their start voltage | 4 | 16 | /work/runs/model3/dev/warm_* |
-| forced line taken, PFD law with the observer taps' edges | 0 | 8 | /work/runs/model3/dev/v2_* |
-| PFD law as the mean of both sweep directions | 1 | 8 | /work/runs/model3/dev/v3_* |
-| law from the late side with 40 ps tap edges, pole current from the mean of both passes | 4 | 8 | /work/runs/model3/final_model_* |
+| before this round's changes | 8 | not measured | final_model_ss_125C_1v71 of the previous round |
+| parameters refitted on the present cells | 6 | 16 | set_* |
+| warm-start runs keep their start voltage | 4 | 16 | warm_* |
+| forced line taken, PFD law with the observer taps' edges | 0 | 8 | v2_* |
+| PFD law as the mean of both sweep directions | 1 | 8 | v3_* |
+| law from the late side with 40 ps tap edges, pole current from the mean of both passes | 4 | 8 | final_model_* |
 
 The first two changes made the sweep test what it claims: before them, every start relaxed to VMID and every
 forced slow start ran on the fast line (see the note on the model's register writes). The PFD law moves the loop's

@@ -16,14 +16,14 @@ sequencer's order of line selection and calibration. The model reproduces it; it
 
 ## Attempts in the model
 
-| attempt | lock_time_us at ss | runs |
+| attempt | lock_time_us at ss | scratch run, not kept |
 |---|---|---|
-| before this round's changes | 4.80 (one start never locked) | /work/runs/model2/final_model_ss_125C_1v71 |
-| parameters refitted on the present cells | 2.37 | /work/runs/model3/dev/set_ss_125C_1v71.out |
-| warm-start runs keep their start voltage | 2.37 | /work/runs/model3/dev/warm_ss_125C_1v71.out |
-| forced line taken, PFD law with the observer taps' edges | 2.49 | /work/runs/model3/dev/v2_ss_125C_1v71.out |
-| PFD law as the mean of both sweep directions | 2.49 | /work/runs/model3/dev/v3_ss_125C_1v71.out |
-| law from the late side with 40 ps tap edges | 2.35 | /work/runs/model3/final_model_ss_125C_1v71 |
+| before this round's changes | 4.80 (one start never locked) | final_model_ss_125C_1v71 of the previous round |
+| parameters refitted on the present cells | 2.37 | set_ss_125C_1v71 |
+| warm-start runs keep their start voltage | 2.37 | warm_ss_125C_1v71 |
+| forced line taken, PFD law with the observer taps' edges | 2.49 | v2_ss_125C_1v71 |
+| PFD law as the mean of both sweep directions | 2.49 | v3_ss_125C_1v71 |
+| law from the late side with 40 ps tap edges | 2.35 | final_model_ss_125C_1v71 |
 
 The start on the fast line and the switch at 1.2 µs after the wait are the same in every attempt (t_switch 1.55 µs
 in the run, the wait ending at 0.33 µs).

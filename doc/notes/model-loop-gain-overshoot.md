@@ -37,12 +37,12 @@ window's 0.407, so the miss does not hang on the model's figure for the current.
 
 ## Runs
 
-Model runs alone on the parameter files: /work/runs/model3/dev (modelset.py, one.py, steady.py). The bench figures
-are in /work/runs/model3/final_model_ff_n40C_1v89.
+The model was run alone on the parameter files with scratch scripts (modelset.py, one.py, steady.py), which were not
+kept. The bench figures come from the scratch run final_model_ff_n40C_1v89, not kept either.
 
 ## On the drawn pair
 
-With the model fitted to the extracted line (CI run /work/runs/ci3), the slowest pole reads 46.5 at tt and 53.7 at
+With the model fitted to the extracted line (CI run of commit 0abeae7), the slowest pole reads 46.5 at tt and 53.7 at
 ss against at most 50, the fastest 28.0 and 24.8, the lock time 1.36 and 2.39 us, and 15 and 11 starts lock falsely.
 The drawn line's K_DL near the lock point differs from the schematic's (lines on the extracted pair), while the pump
 unit, the loop capacitor and the code law were chosen on the schematic line. No change has been tried on the drawn
@@ -51,12 +51,12 @@ pair yet; the first candidates are the pump unit and the K_DL ratio's fixed shar
 ## Attempts on the drawn pair
 
 Each attempt is `signoff sim signoff/snetapclock.toml model` at each corner on a copy of the project with Magic's
-netlist of the drawn pair (runs under /work/runs/s4). The model is fitted at run time to the block benches of that
+netlist of the drawn pair (scratch runs, not kept). The model is fitted at run time to the block benches of that
 copy, so the figures are model figures of the extracted line.
 
 | attempt | change | slowest f_ref/f_pole, tt / ss / ff | fastest, tt / ss / ff | run |
 |---|---|---|---|---|
-| as drawn (CI run /work/runs/ci3) | none | 46.5 / 53.7 / 2.10 | 28.0 / 24.8 / 1.02 | ci3 |
+| as drawn | none | 46.5 / 53.7 / 2.10 | 28.0 / 24.8 / 1.02 | CI run of commit 0abeae7 |
 | 1 | I_unit 11 uA instead of 10 (`unit` 1.1), old fixed share | ss 56.5 | ss 23.3 | unit11_model_ss |
 | 2 | fixed share 2.2 um fast, 1.5 um slow (K_DL ratio fix, ldo-line-current) | 49.8 / 43.4 / 4.23 | 26.2 / 22.2 / 1.87 | kdl_model_<corner> |
 | 3 | attempt 2 with I_unit 11 uA | 49.9 / 42.0 / 2.67 | 25.9 / 25.1 / 0.78 | kdl_u11_model_<corner> |
@@ -77,6 +77,6 @@ above 8T/7 with margin and a kick that calibrates on the charge the loop runs on
 new line stage and a new calibration, and both rows are pending with their own attempts.
 
 With attempt 2 the planted loop-capacitor fault (a MIM ten times too long) is told by pole_slowest again: 155.7 at
-tt and 188.3 at ss against at most 50 (/work/runs/s4/capfault_model_<corner>). At ff the same fault gives 37.1 and
-20.5, inside the window: a capacitor ten times larger would mend the fast end at ff and break the slow end at tt
-and ss, which says again that the gain's spread over corners and lines is wider than eight codes and the window.
+tt and 188.3 at ss against at most 50 (scratch runs capfault_model_<corner>, not kept). At ff the same fault gives
+37.1 and 20.5, inside the window: a capacitor ten times larger would mend the fast end at ff and break the slow end
+at tt and ss, which says again that the gain's spread over corners and lines is wider than eight codes and the window.

@@ -45,14 +45,14 @@ effective current in µA. The bench measures codes 0 and 7 only. I_cp is the mea
 
 Before the attempts we looked at where the gain comes from. In `pfd_transfer` at tt the PFD's UP width less its DN
 width is -12.3 ps at -10 ps of offset and +15.9 ps at +10 ps, so the PFD alone gives 1.41 ps of width per ps of
-error (/work/runs/pfd_gain/run_base_pfd_transfer). The reset NOR trips while the lagging flop's held node is still
+error (scratch run run_base_pfd_transfer). The reset NOR trips while the lagging flop's held node is still
 falling, and the lagging output clears sooner than the leading one. The pump multiplies this by about 1.8. Its dump
 gates do not finish their slow edges within a pulse of 120 ps, and the split branches hang on the other side's dump
 gate, so the charge of each pulse follows the edges of the other pulse. In a probe at code 0 and 1.0 V the charge
 through the UP switch moved by 13.4 µA per ps and through the DN switch by 11.5 µA per ps, where the two together
-should move by I_cp (/work/runs/pfd_gain/probe).
+should move by I_cp (a scratch run).
 
-| attempt | change | run folder | charge per ps / I_cp, code 0 at 0.78, 1.00, 1.26 V | same, code 7 | static_worst_ps | pump power, code 0 and code 7 |
+| attempt | change | scratch run | charge per ps / I_cp, code 0 at 0.78, 1.00, 1.26 V | same, code 7 | static_worst_ps | pump power, code 0 and code 7 |
 |---|---|---|---|---|---|---|
 | base | none | run_base_static, run_base_current | 2.53, 2.59, 2.55 | 2.76, 2.74, 2.75 | 9.9 | 0.320 to 0.325 mW, 0.654 to 0.677 mW |
 | 1 | PFD reset NOR pull-ups 2 to 1 µm, so the reset waits for the later flop | run_a1 | 1.35, 1.41, 1.16 | 0.86, 0.97, 0.78 | 38.9 | 0.326 to 0.332 mW, 0.707 to 0.741 mW |
@@ -60,7 +60,7 @@ should move by I_cp (/work/runs/pfd_gain/probe).
 | 3 | as 1, and the split branches and their balance dummies taken out of the pump (16 devices) | run_a3 | 1.09, 1.08, 1.08 | 0.90, 0.88, 0.88 | 7.7 | 0.322 to 0.326 mW, 0.673 to 0.696 mW |
 | 3b | the pump of attempt 3 with the PFD unchanged | run_a5 | 1.95, 1.92, 1.93 | 2.43, 2.24, 2.33 | 4.8 | 0.316 to 0.320 mW, 0.631 to 0.646 mW |
 
-All run folders are under /work/runs/pfd_gain, and each holds the two cells and their difference from the project.
+The scratch runs were not kept. Each held the two cells and their difference from the project.
 The costs were as follows.
 
 - Attempt 1 raised the worst static error from 9.9 to 38.9 ps. The charge at zero offset grew from 0.24 to 0.40 fC

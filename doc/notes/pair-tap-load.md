@@ -11,7 +11,7 @@ The copy now carries 1.68 um on the clock input and 0.42 um on the observer inpu
 `tests/test_pair.py::test_the_tap_load_copies_the_phase_buffer_input_stages` reads cells/phase_buf.spice and fails
 when a size of the copy differs from the cell's (it fails with the old 0.42 um). The run with the corrected copy and
 the wider fixed share gives 886.7, 855.8 and 935.2 MHz at tt, ss and ff (`signoff run signoff/dline_pair.toml`,
-/work/runs/s4/dline_pair_run).
+a scratch run, not kept).
 
 Loading the taps with phase_buf itself was tried in `signoff run signoff/dline_pair.toml`, with phase_buf added as a
 cell with no layout. It gave the same three figures to 0.1 MHz. But signoff then failed the row ("phase_buf has no

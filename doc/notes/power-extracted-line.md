@@ -1,15 +1,15 @@
 # dll_core: power at tt with the drawn line
 
-With the drawn pair in place the loop bench reads 6.456 mW at tt on the fast line at 800 MHz (run
-/work/runs/lead3/loop_tt), against at most 6 mW in the specification and 5.01 mW before the layout. The row is
+With the drawn pair in place the loop bench reads 6.456 mW at tt on the fast line at 800 MHz (scratch run
+loop_tt, not kept), against at most 6 mW in the specification and 5.01 mW before the layout. The row is
 still missed.
 
 ## Where the power goes
 
 We ran dll_core in a scratch deck of the loop's fast run with a 0 V source in the supply of every block and in
 vreg at the line, and in the ground legs of the fast control branches. The loop is closed at code 7, starts at
-vctrl = 1.13 V, runs 40 reference cycles and is averaged over the last 16 (tt, extracted pair, run
-/work/runs/power/base). It reads 3620 uA from vdd, or 6.52 mW, close to the bench.
+vctrl = 1.13 V, runs 40 reference cycles and is averaged over the last 16 (tt, extracted pair, scratch
+run base, not kept). It reads 3620 uA from vdd, or 6.52 mW, close to the bench.
 
 | block | current from vdd | power |
 |---|---|---|
@@ -29,7 +29,7 @@ The other blocks are close to their switching floor:
 
 - The clock buffers draw 340 uA in their output stages, which is the 20 fF phase load and the wire at 800 MHz with
   about 3 fF of their own, and 100 uA in their input stages. The 1.68 um input NMOS costs 15 uA here and 21 uA in
-  the line (run /work/runs/power/headbuf).
+  the line (scratch run headbuf).
 - The observers draw 71 uA in their input stages and 215 uA in their output stages.
 - The pump carries 142 uA of DC (80 uA of UP current at code 7, 30 uA in the reference and cascode branches, 30 uA
   in the dump follower). Its second-stage drivers take 237 uA, since all 32 switch gates toggle every cycle in lock
@@ -38,7 +38,7 @@ The other blocks are close to their switching floor:
 
 ## Attempts
 
-All runs use the scratch deck above at tt and are in /work/runs/power.
+All runs use the scratch deck above at tt and were not kept.
 
 | run | change | total from vdd | saving | what it costs |
 |---|---|---|---|---|
@@ -54,9 +54,9 @@ under mismatch depends on, so it needs the spacing bench with its 20 samples bef
 
 ## Result
 
-None of the attempts is in phase_buf. final_buf saves 0.045 mW (6.456 to 6.411 mW on the loop bench at tt, run
-/work/runs/power/loop_tt_final), but it moves the obs1 and obs3 edges that the AFLC and lock_sampler sample by 15 to
+None of the attempts is in phase_buf. final_buf saves 0.045 mW (6.456 to 6.411 mW on the loop bench at tt, scratch
+run loop_tt_final), but it moves the obs1 and obs3 edges that the AFLC and lock_sampler sample by 15 to
 19 ps, and the region and lock benches have not been run with it, so we kept the full observers. a3 and a4 together
 (a4 includes a1) would save about 0.32 mW, which still leaves the bench near 6.1 mW. The power that would close the
 row lies in the line's stage and its regulator (3.25 mW) and in the input buffer (0.51 mW), so the row stays open at
-6.456 mW (/work/runs/lead3/loop_tt).
+6.456 mW (scratch run loop_tt).

@@ -3,7 +3,7 @@
 The fault `ldo-decoupling-width` (the regulator's decoupling MOS typed a tenth as wide) was not caught in the CI
 run of 3ec4aaf: `ripple` printed 928 ps at tt, but exited with an error at ss_125C_1v71 and ff_n40C_1v89, so the
 row had no value at two corners and signoff could not count it as failed. The runs below are `signoff sim ... ripple`
-on a copy of the project with the fault's patch applied (/work/runs/s4/fault_ldo*).
+on a copy of the project with the fault's patch applied (scratch runs, not kept).
 
 ## Causes
 
