@@ -56,7 +56,7 @@ echo "points = $&points"
 
 
 def core_body(line, vdd, vctrl, stop, probes, preload, aflc_on=True, code=0, kick_at=None, clear_until=None,
-              duty=0.5):
+              duty=0.5, edge=40e-12):
     """dll_core with its controls held at their locked values, started from vctrl.
 
     kick_at, when given, raises the kick request at that time for eight reference cycles; clear_until holds clr
@@ -82,7 +82,7 @@ def core_body(line, vdd, vctrl, stop, probes, preload, aflc_on=True, code=0, kic
     loads = "\n".join(f"cload{n} clk{n} 0 20f" for n in range(9))
     return f"""
 vvdd vdd 0 {vdd}
-vref ref_src 0 pulse(0 {vdd} 0 40p 40p {duty * period - 40e-12:.6g} {period:.6g})
+vref ref_src 0 pulse(0 {vdd} 0 {edge:.6g} {edge:.6g} {duty * period - edge:.6g} {period:.6g})
 rref ref_src ref_in 50
 
 * CONTROLS
