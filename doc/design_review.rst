@@ -222,3 +222,8 @@ Third read: the first transistor loop
      - Both steps in the regulator budget: under 50 mV, back within 5 mV in 300 ns.
      - Fixed. ``ldo_step``: the step from 50 µA to 1.05 mA in 1.25 ns dips vreg 32 to 44 mV and is back within
        5 mV in 123 to 257 ns at the corners and crossings. The model's false-lock sweep and lock_time carry the dip.
+   * - E3
+     - The PFD reads the observer buffers, so their skew against the clock buffers lies outside the loop.
+     - moderate
+     - PFD on CLK0 and CLK8, dummy inputs on the others. Tried, left out.
+     - Open. ``offset``: 123.9 ps at tt, 20 samples.

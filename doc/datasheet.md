@@ -385,6 +385,13 @@ error in the hold is 32.3 ps. That is the ringing the design review's case W1 wa
 line's lag. The lock transients at the three corners are in `plots/lock_transient.png`, drawn by
 `benches/plot_loop.py` from the loop runs of the CI run of commit 7c9b7d9 (`make transients` runs the same).
 
+The static phase error with mismatch comes from `offset`: dll_core at tt with the kit's mismatch at 20 fixed seeds,
+the fast line at 800 MHz at code 7, the controls held, the reference through 50 ohm with 50 ps edges, started from
+vctrl = 1.115 V and run for 56 reference cycles. The figure is the largest |CLK8 - CLK0 - T| over the last 20 cycles,
+each CLK8 edge against the CLK0 edge of the next reference edge. On the drawn pair it is 123.9 ps, and 10 of the 20
+samples exceed 50 ps (commit ec9fea3). The loop has not settled by the end of the run, and the same run without
+mismatch ends at 44.6 ps (dll_core-static-phase-error-mismatch note).
+
 ## Random jitter
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so the random jitter is an
@@ -600,6 +607,7 @@ attempts:
 | false_lock | 3, 3, 14 (model) | 0 | locks on the period with cal_fail set, because no kick reaches 8T/7 or the kick falls short of the loop's gain | model-false-lock-calibration |
 | model_agreement | 20.1 % at tt, 39.8 % at ff (model against the extracted loop) | at most 20 % | the pump's charge in a cycle depends on the cycles before it | model-agreement |
 | logic_bench | 78 of 157 runs (RTL around the model) | 0 | the kick sees the pump's DC current, not the PFD's charge near zero, and some kicks go beyond the edge limit | logic-bench-open-cases |
+| static_phase_error_mismatch | 123.9 ps at tt (extracted, 20 samples, `signoff sim` of `offset` on commit ec9fea3) | at most 50 ps | the PFD reads the observer buffers, whose skew against the clock buffers lies outside the loop, and from 1.115 V the loop has not settled in the 56 cycles of the run | dll_core-static-phase-error-mismatch |
 
 The line's own budgets (edge limit, lag, rise and fall, current), the loop's ringing at code 7, the PFD's charge
 gain, the pump's charge sharing and power, the PFD's power, two crossings and the CPU time of CI are the project's own
