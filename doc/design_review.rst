@@ -225,5 +225,5 @@ Third read: the first transistor loop
    * - E3
      - The PFD reads the observer buffers, so their skew against the clock buffers lies outside the loop.
      - moderate
-     - PFD on CLK0 and CLK8, dummy inputs on the others. Tried, left out.
-     - Open. ``offset``: 123.9 ps at tt, 20 samples.
+     - PFD on CLK0 and CLK8 with dummy inputs. Left out.
+     - Open. ``offset`` on the extracted pair: 123.9 ps at tt (commit ec9fea3).

@@ -389,7 +389,7 @@ The static phase error with mismatch comes from `offset`: dll_core at tt with th
 the fast line at 800 MHz at code 7, the controls held, the reference through 50 ohm with 50 ps edges, started from
 vctrl = 1.115 V and run for 56 reference cycles. The figure is the largest |CLK8 - CLK0 - T| over the last 20 cycles,
 each CLK8 edge against the CLK0 edge of the next reference edge. On the drawn pair it is 123.9 ps, and 10 of the 20
-samples exceed 50 ps (commit ec9fea3). The loop has not settled by the end of the run, and the same run without
+samples exceed 50 ps (`signoff sim signoff/snetapclock.toml offset --corner tt` on commit ec9fea3). The loop has not settled by the end of the run, and the same run without
 mismatch ends at 44.6 ps (dll_core-static-phase-error-mismatch note).
 
 ## Random jitter
