@@ -227,3 +227,8 @@ Third read: the first transistor loop
      - moderate
      - PFD on CLK0 and CLK8 with dummy inputs. Left out.
      - Open. ``offset`` on the extracted pair: 123.9 ps at tt (commit ec9fea3).
+   * - E4
+     - The pump's dump follower rings, so a cycle's charge depends on the cycles before it.
+     - moderate
+     - Model of the follower: agreement 18.4, 17.6, 27.4 %; false locks 13, 14, 14. Left out.
+     - Open. ``agreement``: 20.1 % at tt (commit 7c9b7d9).

@@ -90,7 +90,7 @@ phase_spacing and model_agreement, whose figures before it are given too.
 | phase_spacing | 35.4 ps (24.2 ps before) | the kit's threshold spread on the short starving devices and the tap gates, with the fast line's 800 MHz lock point now lower in its band (0.94 V at tt) | dline-phase-spacing-mismatch |
 | pole_fastest | 7.59 at ff (1.87 before) | no kick reaches 8T/7 within the line's edge limit at ff, so calibration ends at code 7, where the PFD's charge near zero gives a loop gain near 1 | model-loop-gain-overshoot |
 | false_lock | 3, 3, 14 (18, 18, 31 before) | starts that lock on the period with cal_fail set, because no kick reaches 8T/7 or the kick falls short of the loop's gain | model-false-lock-calibration |
-| model_agreement | 20.1 % at tt, 39.8 % at ff (10.7 % at tt before) | the pump's charge in a cycle depends on several cycles before it, and the model has one charge per error; at tt the model's static error from the PFD's offset at the new lock point is -17.0 ps against the transistors' -6.8 ps | model-agreement |
+| model_agreement | 20.1 % at tt, 39.8 % at ff (10.7 % at tt before) | the pump's dump follower rings and shares its offset into each cycle, so a cycle's charge depends on the cycles before it, and the model has one charge per error (at tt its zero is -17.0 ps against the transistors' -6.8 ps); a model of the follower meets tt and ss but raises the false locks, and is left out | model-agreement |
 | logic_bench | 78 of 157 runs | the kick measures the pump's DC current while near zero error the PFD and pump deliver several times that, and some kicks or starts go beyond the line's edge limit | logic-bench-open-cases |
 | static_phase_error_mismatch | 123.9 ps at tt | the PFD reads the observer buffers, whose skew against the clock buffers lies outside the loop, and from the bench's start at 1.115 V the loop has not settled in 56 cycles on the drawn pair (44.6 ps without mismatch) | dll_core-static-phase-error-mismatch |
 

@@ -566,8 +566,11 @@ fitted to the extracted line; model_agreement compares it with the transistor lo
 | lock_time, worst start with a line switch | 1.17 µs | 1.23 µs | 1.24 µs | at most 2 µs |
 | model_agreement, error of the model on the phase step | 20.1 % | 31.0 % | 39.8 % | at most 20 % |
 
-At tt the model's static error is -17.0 ps, from the PFD's offset at the fast line's lock point (0.95 V), against the
-transistors' -6.8 ps on an 86 ps step, and model_agreement misses by 0.1 %. Before the range mend, with the fast line
+At tt the model's static error is -17.0 ps, the zero of the PFD's law at the fast line's lock point (0.95 V),
+against the transistors' -6.8 ps on an 86 ps step, and model_agreement misses by 0.1 %. The pump's dump node follows
+vctrl through a follower that rings at about 40 MHz at tt (model-agreement note: scratch runs of the PFD and pump on
+the schematic, commit 0c93b78), and its offset is shared into vctrl at each switch edge, so the charge of a cycle
+depends on the cycles before it; the model has one charge per error. Before the range mend, with the fast line
 locked higher in its band, it was 10.7 % at tt (model-agreement note). On the schematic line, before the layout
 (scratch runs, not kept, model):
 
@@ -605,7 +608,7 @@ attempts:
 | phase_spacing | 35.4 ps (extracted, 20 samples; 24.2 ps before the range mend) | at most 15 ps | the kit's threshold spread on the short starving devices and the tap gates | dline-phase-spacing-mismatch |
 | pole_fastest | 7.59 at ff (model) | at least 12 | calibration ends at code 7 at ff, where the PFD's charge near zero gives a loop gain near 1 | model-loop-gain-overshoot |
 | false_lock | 3, 3, 14 (model) | 0 | locks on the period with cal_fail set, because no kick reaches 8T/7 or the kick falls short of the loop's gain | model-false-lock-calibration |
-| model_agreement | 20.1 % at tt, 39.8 % at ff (model against the extracted loop) | at most 20 % | the pump's charge in a cycle depends on the cycles before it | model-agreement |
+| model_agreement | 20.1 % at tt, 39.8 % at ff (model against the extracted loop) | at most 20 % | the pump's dump follower makes a cycle's charge depend on the cycles before it; a model of it raises the false locks and is left out | model-agreement |
 | logic_bench | 78 of 157 runs (RTL around the model) | 0 | the kick sees the pump's DC current, not the PFD's charge near zero, and some kicks go beyond the edge limit | logic-bench-open-cases |
 | static_phase_error_mismatch | 123.9 ps at tt (extracted, 20 samples, `signoff sim` of `offset` on commit ec9fea3) | at most 50 ps | the PFD reads the observer buffers, whose skew against the clock buffers lies outside the loop, and from 1.115 V the loop has not settled in the 56 cycles of the run | dll_core-static-phase-error-mismatch |
 

@@ -108,3 +108,59 @@ edges help at ss but not at tt, so the model keeps the pass from the late side w
 gives 15.8 % at tt, 27.7 % at ss and 22.1 % at ff_n40C_1v89 (scratch runs final_agree_*, not kept). The mean of both
 passes gives the pole rows their current (see the note on the PFD's charge gain). A model of the pump's memory, a
 state that carries part of each cycle's charge into the next several, is the remaining step at ss.
+
+## The dump follower, after the range mend
+
+With the fast line's lock point moved to 0.95 V at tt by the range mend, the CI run of commit 7c9b7d9 gave 20.1 % at
+tt, 31.0 % at ss and 39.8 % at ff. The charge law was already measured at the new lock point (the PFD run holds
+vctrl where the fast line's table gives 800 MHz, 0.9525 V at tt), so the point of the law was not the cause. What is
+off is the pump's memory:
+
+- The pass from the late side reads each level after two cycles, still carrying the charge of the large late
+  errors before it: at -4 to +12 ps it gives +0.2 fC a cycle, where the same pump held at each error for eight
+  cycles gives -0.2 to +0.4 fC. Its zero, -17.0 ps, lies 10 ps from the transistors' -6.8 ps, which were still
+  drifting by about -0.3 fC a cycle when the step came.
+- The memory is the pump's dump node. A run of the PFD and pump with v(dump) recorded (scratch runs of the
+  model's PFD deck on commit 0c93b78, schematic pump, tt) shows the dump falling 40 mV
+  behind a vctrl that rises 10 mV a cycle and overshooting it by 30 mV when vctrl stops, ringing at about 40 MHz and
+  decaying in 30 to 45 ns. Each pump charge into vctrl is taken from the dump, and each switch edge shares the dump's
+  offset into vctrl: a fit of each cycle's charge as law(error) + share * (v(dump) - v(vctrl)) leaves 0.08 fC rms of
+  1 fC, with 24 fF of share at code 1 (11 fF at code 0, 93 fF at code 7). In the agreement step the transistor's
+  charge per cycle dips to 0.7 fC halfway through the recovery and comes back to 2 fC at 20 to 30 ps, which no law
+  of one charge per error gives.
+
+### Attempts
+
+The first two were judged on the transistor run of `signoff sim` of `agreement` at tt on commit 0c93b78 (20.12 %,
+the same as CI), with the model alone run again on other parameters by a scratch script; the third ran the benches.
+None of the runs is kept.
+
+1. Laws without memory from holds of eight cycles at each level: the last cycle of each hold gives 46.0 %, the mean
+   24.6 %, the first 25.0 %. They put the zero near the transistors' but lose the end of the recovery, where the
+   transistors overshoot.
+2. The dump's offset as a second-order response to the pump's charge alone, fitted as a recursion from cycle to
+   cycle, with the law fitted without memory: 20.8 %. It follows the pump's pulses but not the agreement step,
+   whose ideal source moves vctrl without the pump and so leaves the dump behind by the whole step.
+3. The dump's offset s as a response to the slope r of vctrl and to the pump current i,
+   s = (-(p + g) r + (y1 p + y0) i) / (p^2 + 2 alpha p + w0^2), shared into vctrl through a capacitance by code in
+   every cycle whose pump switches, in the ngspice model and in the logic bench's loop. A second PFD run at each
+   measured code (ideal charge steps of 20 fC on vctrl at zero error, then six cycles at each of +-4, +-12, +-20, +-40
+   and +-90 ps, with v(dump)) fits the law without memory, the share and the response together; at tt the fit
+   gives a ring of 40.8 MHz and a decay of 32 ns (mean of codes 0, 1 and 7; 43 ns at code 1 alone). `signoff sim` of `agreement` at each corner, on commit 0c93b78
+   with the change applied in a scratch worktree (not committed): 18.36 % at tt, 17.59 % at ss, 27.44 % at ff (before the share was limited to the
+   kicked cycle among the kick's cycles, which moves ff by 0.13 % and tt and ss by at most 0.01 % in a rerun of the model).
+   `signoff sim` of `model` at each corner, the same way: pole_fastest 16.59, 14.2 and 7.589, pole_slowest up to 35.93, lock_time
+   up to 1.453 µs, and false_lock 13, 14 and 14 against 3, 3 and 14. That worsens a listed miss by far more than a
+   tenth, so the change is left out. The logic bench was not run on it.
+
+Two variants of the third attempt were run on the model alone at tt on the same parameters (scratch script, whose
+base count is 15 where the bench gave 13): the share in the PFD's cycles only gives 8 false locks, and no share at
+all (the law without memory alone) 7; at ss the law alone gives 10. The false locks come with the law without
+memory itself: starts that end locked at code 7 with cal_fail set at D/T 0.988, and starts at 600 MHz that end at
+D/T 1.047 or stop at the edge limit. The kick figures of the third attempt: the model's kick rise is 44 ps against
+the transistors' 49 ps at tt, 42 against 31 ps at ss and 45 against 67 ps at ff; with the share in every cycle of
+the kick it was 25 ps at tt, and with none 73 ps.
+
+At ff the transistor loop falls from 45 to -14 ps in the last five cycles of the recovery and the third attempt's
+model from 24 to 8 ps: the dump rings harder there than the response fitted at the lock point's vctrl (0.83 V).
+The model stays as it was; the row stands unmet at tt with 20.1 %.
