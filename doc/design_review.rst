@@ -230,5 +230,6 @@ Third read: the first transistor loop
    * - E4
      - The pump's dump follower rings, so a cycle's charge depends on the cycles before it.
      - moderate
-     - Model of the follower: agreement 18.4, 17.6, 27.4 %; false locks 13, 14, 14. Left out.
+     - Model of the follower: agreement 18.4, 17.6, 27.4 %; false locks 13, 14, 14 (model, extracted pair;
+       model-agreement note). Left out.
      - Open. ``agreement``: 20.1 % at tt (commit 7c9b7d9).

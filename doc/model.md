@@ -120,11 +120,11 @@ f_ref / f_pole is then 2 or less, so such a run always misses the fast end of th
 - The charge law is measured at one vctrl, the fast line's lock point at 800 MHz. The pump's zero moves by several
   picoseconds across the comparator window, so the static error of a lock far from that point is less exact.
 - The pump's charge in a cycle depends on several cycles before it, and the model has one charge per error: the
-  pump's dump node follows vctrl through a follower that rings at about 40 MHz at tt, and its offset from vctrl is
-  shared into vctrl at each switch edge (model-agreement note). The loop's law is the pass from the late side, which
-  follows a loop recovering from a late error (the agreement step) and puts the zero early; a loop approaching from
-  the early side sees less UP charge near zero than the law gives.
-  The pole rows take the current of the mean of both passes, which a loop dithering about its lock point sees.
+  pump's dump node follows vctrl through a follower that rings at about 40 MHz at tt (schematic pump, scratch runs in
+  the model-agreement note), and its offset from vctrl is shared into vctrl at each switch edge. The loop's law is
+  the pass from the late side, which follows a loop recovering from a late error (the agreement step) and puts the
+  zero early; a loop approaching from the early side sees less UP charge near zero than the law gives. The pole rows
+  take the current of the mean of both passes, which a loop dithering about its lock point sees.
 - The transistor line creeps by 1 to 5 % for about 15 ns after it starts passing edges, which the model does not
   have; the agreement run lets it creep out before the loop runs.
 - edge_loss is a single ratio of D/T for each duty, measured at one vctrl. A line that loses pulses more easily

@@ -120,14 +120,13 @@ off is the pump's memory:
   errors before it: at -4 to +12 ps it gives +0.2 fC a cycle, where the same pump held at each error for eight
   cycles gives -0.2 to +0.4 fC. Its zero, -17.0 ps, lies 10 ps from the transistors' -6.8 ps, which were still
   drifting by about -0.3 fC a cycle when the step came.
-- The memory is the pump's dump node. A run of the PFD and pump with v(dump) recorded (scratch runs of the
-  model's PFD deck on commit 0c93b78, schematic pump, tt) shows the dump falling 40 mV
-  behind a vctrl that rises 10 mV a cycle and overshooting it by 30 mV when vctrl stops, ringing at about 40 MHz and
-  decaying in 30 to 45 ns. Each pump charge into vctrl is taken from the dump, and each switch edge shares the dump's
-  offset into vctrl: a fit of each cycle's charge as law(error) + share * (v(dump) - v(vctrl)) leaves 0.08 fC rms of
-  1 fC, with 24 fF of share at code 1 (11 fF at code 0, 93 fF at code 7). In the agreement step the transistor's
-  charge per cycle dips to 0.7 fC halfway through the recovery and comes back to 2 fC at 20 to 30 ps, which no law
-  of one charge per error gives.
+- The memory is the pump's dump node. A run of the PFD and pump with v(dump) recorded (scratch runs of the model's
+  PFD deck on commit 0c93b78, schematic pump, tt) shows the dump falling 40 mV behind a vctrl that rises 10 mV a
+  cycle and overshooting it by 30 mV when vctrl stops, ringing at about 40 MHz and decaying in 30 to 45 ns. Each pump
+  charge into vctrl is taken from the dump, and each switch edge shares the dump's offset into vctrl: a fit of each
+  cycle's charge as law(error) + share * (v(dump) - v(vctrl)) leaves 0.08 fC rms of 1 fC, with 24 fF of share at code
+  1 (11 fF at code 0, 93 fF at code 7). In the agreement step the transistor's charge per cycle dips to 0.7 fC
+  halfway through the recovery and comes back to 2 fC at 20 to 30 ps, which no law of one charge per error gives.
 
 ### Attempts
 
@@ -141,17 +140,18 @@ None of the runs is kept.
 2. The dump's offset as a second-order response to the pump's charge alone, fitted as a recursion from cycle to
    cycle, with the law fitted without memory: 20.8 %. It follows the pump's pulses but not the agreement step,
    whose ideal source moves vctrl without the pump and so leaves the dump behind by the whole step.
-3. The dump's offset s as a response to the slope r of vctrl and to the pump current i,
-   s = (-(p + g) r + (y1 p + y0) i) / (p^2 + 2 alpha p + w0^2), shared into vctrl through a capacitance by code in
-   every cycle whose pump switches, in the ngspice model and in the logic bench's loop. A second PFD run at each
-   measured code (ideal charge steps of 20 fC on vctrl at zero error, then six cycles at each of +-4, +-12, +-20, +-40
-   and +-90 ps, with v(dump)) fits the law without memory, the share and the response together; at tt the fit
-   gives a ring of 40.8 MHz and a decay of 32 ns (mean of codes 0, 1 and 7; 43 ns at code 1 alone). `signoff sim` of `agreement` at each corner, on commit 0c93b78
-   with the change applied in a scratch worktree (not committed): 18.36 % at tt, 17.59 % at ss, 27.44 % at ff (before the share was limited to the
-   kicked cycle among the kick's cycles, which moves ff by 0.13 % and tt and ss by at most 0.01 % in a rerun of the model).
-   `signoff sim` of `model` at each corner, the same way: pole_fastest 16.59, 14.2 and 7.589, pole_slowest up to 35.93, lock_time
-   up to 1.453 µs, and false_lock 13, 14 and 14 against 3, 3 and 14. That worsens a listed miss by far more than a
-   tenth, so the change is left out. The logic bench was not run on it.
+3. The dump's offset s as a response to the slope r of vctrl and to the pump current i, s = (-(p + g) r + (y1 p + y0)
+   i) / (p^2 + 2 alpha p + w0^2), shared into vctrl through a capacitance by code in every cycle whose pump switches,
+   in the ngspice model and in the logic bench's loop. A second PFD run at each measured code (ideal charge steps of
+   20 fC on vctrl at zero error, then six cycles at each of +-4, +-12, +-20, +-40 and +-90 ps, with v(dump)) fits the
+   law without memory, the share and the response together; at tt the fit gives a ring of 40.8 MHz and a decay of 32
+   ns (mean of codes 0, 1 and 7; 43 ns at code 1 alone). `signoff sim` of `agreement` at each corner, on commit
+   0c93b78 with the change applied in a scratch worktree (not committed; the model against the transistor loop on the
+   extracted pair): 18.36 % at tt, 17.59 % at ss, 27.44 % at ff (before the share was limited to the kicked cycle
+   among the kick's cycles, which moves ff by 0.13 % and tt and ss by at most 0.01 % in a rerun of the model).
+   `signoff sim` of `model` at each corner, the same way (model of the extracted pair): pole_fastest 16.59, 14.2 and
+   7.589, pole_slowest up to 35.93, lock_time up to 1.453 µs, and false_lock 13, 14 and 14 against 3, 3 and 14. That
+   worsens a listed miss by far more than a tenth, so the change is left out. The logic bench was not run on it.
 
 Two variants of the third attempt were run on the model alone at tt on the same parameters (scratch script, whose
 base count is 15 where the bench gave 13): the share in the PFD's cycles only gives 8 false locks, and no share at
