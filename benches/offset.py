@@ -14,8 +14,8 @@ from ngrun import RunError  # noqa: E402
 
 LINE = LINES["fast"]
 PERIOD = 1 / LINE["frequency"]
-CODE = 7  # the calibrated code at tt
-START_VCTRL = 1.115
+CODE = 3  # the code calibration sets for the fast line at 800 MHz at tt on the drawn pair
+START_VCTRL = 0.945  # where that line locks 800 MHz at tt, so the held cycles are in lock
 EDGE = 50e-12
 CYCLES = 56
 HELD = 20
