@@ -226,7 +226,7 @@ Third read: the first transistor loop
      - The PFD reads the observer buffers, so their skew against the clock buffers lies outside the loop.
      - moderate
      - PFD on CLK0 and CLK8 with dummy inputs. Left out.
-     - Open. ``offset`` on the extracted pair: 123.9 ps at tt (commit ec9fea3).
+     - Met. ``offset`` on the extracted pair: 47.8 ps at tt (commit 3767dc3).
    * - E4
      - The pump's dump follower rings, so a cycle's charge depends on the cycles before it.
      - moderate

@@ -31,7 +31,7 @@ and `signoff run signoff/dline_pair.toml` in
 
     SIGNOFF PASS dline_pair: 6 passed; not applicable: lef, rebuilt, goals
 
-Every check that fails is on the pending list: 22 of the 33 spec items are met and eleven are not, and the planted
+Every check that fails is on the pending list: 23 of the 33 spec items are met and ten are not, and the planted
 comparator fault is open. The release bars (`--release`) were last run on commit aef7aae, before the line was redrawn,
 and ended in `SIGNOFF FAIL` for snetapclock. Every row below that is not met at every corner it names stands in
 `signoff/pending` with its figure and the note that records the attempts on it. A row met at tt but missed at
@@ -41,7 +41,7 @@ model fitted to block simulations at that corner. The random jitter is an estima
 of commit 7c9b7d9 (`.ci/run` on a clean clone), but for logic_bench, phase_spacing and random_jitter, whose benches
 read the model's parameter files: those come from `make logic` and `signoff sim` of the `spacing` and `jitter`
 benches on the files refitted afterwards (`make params`). static_phase_error_mismatch comes from `signoff sim` of the
-`offset` bench on commit ec9fea3. The schematic figures before the layout are in the datasheet.
+`offset` bench on commit 3767dc3. The schematic figures before the layout are in the datasheet.
 
 | row | limit | tt | ss | ff | bench, source | status |
 |---|---|---|---|---|---|---|
@@ -55,7 +55,7 @@ benches on the files refitted afterwards (`make params`). static_phase_error_mis
 | pair_fast_reach (dline_pair alone) | at least 800 MHz | 1090 MHz | 955.9 MHz | 1269 MHz | `pair`, extracted | met |
 | lock_tt, lock | 1 | 1 | 1 | 1 | `loop`, extracted | met |
 | static_phase_error | at most 50 ps | 25.1 ps | 28.3 ps | 15.9 ps | `loop`, extracted | met |
-| static_phase_error_mismatch | at most 50 ps, 20 samples | 123.9 ps (34.1 to 123.9, 10 over) | | | `offset`, extracted | missed |
+| static_phase_error_mismatch | at most 50 ps, 20 samples | 47.8 ps (6.5 to 47.8, none over) | | | `offset`, extracted | met |
 | power | at most 6 mW at tt | 6.221 mW | 5.947 mW | 6.623 mW | `loop`, extracted | missed at tt |
 | supply_ripple | at most 8 ps | 3.73 ps | 5.63 ps | 1.94 ps | `ripple`, extracted | met |
 | phase_spacing | at most 15 ps, 20 samples | 35.4 ps (10.4 to 35.4, 13 over) | | | `spacing`, extracted | missed |
@@ -92,7 +92,6 @@ phase_spacing and model_agreement, whose figures before it are given too.
 | false_lock | 3, 3, 14 (18, 18, 31 before) | starts that lock on the period with cal_fail set, because no kick reaches 8T/7 or the kick falls short of the loop's gain | model-false-lock-calibration |
 | model_agreement | 20.1 % at tt, 39.8 % at ff (10.7 % at tt before) | the pump's dump follower rings and shares its offset into each cycle, so a cycle's charge depends on the cycles before it, and the model has one charge per error (at tt its zero is -17.0 ps against the transistors' -6.8 ps); a model of the follower meets tt and ss but raises the false locks, and is left out | model-agreement |
 | logic_bench | 78 of 157 runs | the kick measures the pump's DC current while near zero error the PFD and pump deliver several times that, and some kicks or starts go beyond the line's edge limit | logic-bench-open-cases |
-| static_phase_error_mismatch | 123.9 ps at tt | the PFD reads the observer buffers, whose skew against the clock buffers lies outside the loop, and from the bench's start at 1.115 V the loop has not settled in 56 cycles on the drawn pair (44.6 ps without mismatch) | dll_core-static-phase-error-mismatch |
 
 The project's own rows for the line's budgets, from `lines` on the extracted pair (the same CI run). The four
 missed ones are pending as well:

@@ -2,11 +2,13 @@
 
 The loop holds CLK8 of one reference edge on CLK0 of the next, and no trim exists, so the offset that a die's
 mismatch leaves in lock must itself stay within 50 ps. The `offset` bench runs the whole core at tt on transistors
-with the extracted pair and the kit's mismatch at 20 fixed seeds. The fast line runs at 800 MHz at code 7 with the
-controls held, from vctrl = 1.115 V for 56 reference cycles, and the error is read over the last 20 cycles.
+with the extracted pair and the kit's mismatch at 20 fixed seeds. The fast line runs at 800 MHz at code 3 with the
+controls held, from vctrl = 0.945 V for 56 reference cycles, and the error is read over the last 20 cycles.
 
-On the drawn pair (`signoff sim signoff/snetapclock.toml offset --corner tt` on commit ec9fea3) the worst sample is
-123.9 ps (sample 9), and 10 of the 20 samples exceed 50 ps.
+The row is met: the worst sample is 47.8 ps (sample 4), and none of the 20 exceeds 50 ps (`signoff sim
+signoff/snetapclock.toml offset --corner tt` on commit 3767dc3). Until that commit the bench started at
+vctrl = 1.115 V at code 7, and the worst sample was 123.9 ps, with 10 of 20 over the limit (the same command on
+commit ec9fea3). The sections below record that fault, its attempt and its fix.
 
 ## Cause
 
@@ -61,3 +63,29 @@ run, and the first three samples gave 20.9, 53.8 and 12.9 ps. Sample 2 carried a
 A mend on the offset side alone cannot meet the row at these conditions. Without any mismatch the unsettled run
 already leaves 39 to 45 ps of the 50 ps. The row needs a run that reaches lock on the drawn pair, which means a start
 near its lock point or a longer run, or a line with a shorter lag.
+
+## Fix: the start at the lock point
+
+The bench's start, vctrl = 1.115 V at code 7, was the lock point and calibrated code of the pair before the range
+mend, and had been kept when the pair was redrawn. The present pair locks 800 MHz at 0.945 V at tt, at code 3 (the
+`loop` bench on the extracted pair, CI run of commit 7c9b7d9). The bench now starts there; the run length, the held
+cycles and every other condition are the same, and the circuit is unchanged. From `signoff sim
+signoff/snetapclock.toml offset --corner tt` on commit 3767dc3 (extracted pair, the other blocks as schematics):
+
+| figure | start at 1.115 V, code 7 (ec9fea3) | start at 0.945 V, code 3 (3767dc3) | limit |
+|---|---|---|---|
+| worst sample | 123.9 ps (sample 9) | 47.8 ps (sample 4, mean -38.9 ps) | at most 50 ps |
+| second worst | | 41.5 ps (sample 7, mean -33.5 ps) | |
+| samples over 50 ps | 10 of 20 | none of 20 | |
+| worst error per sample | 34.1 to 123.9 ps | 6.5 to 47.8 ps | |
+| buffer skew, (CLK8 - obs8) - (CLK0 - obs0) | -30.1 to +23.9 ps | -30.4 to +23.9 ps | |
+| mean error at the PFD's inputs | | -17.5 to +15.9 ps | |
+| spread of the last 20 errors | 39 to 169 ps | 9.1 to 27.6 ps | |
+| CPU a sample | 206 to 280 s | 229 to 287 s | |
+
+The buffer skew is the same as before, so the first cause stands: in the two worst samples it is -30.4 and -28.6 ps
+of mean errors of -38.9 and -33.5 ps. The loop still rings at the end of the run. The errors of sample 4 over the
+whole run (read from its wave file) swing from +60 ps through -67 ps, back to -17 ps and down to -48 ps, with a
+period of about 25 cycles, and end at -29 ps. The last 20 cycles hold the trough at -48 ps, so the figure includes
+that ringing. The run was not lengthened: it meets the row at 56 cycles, and a longer run would add to the CPU time
+of CI, which is over its budget (ci_cpu in the pending list). The row has 2.2 ps to spare.
