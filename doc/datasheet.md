@@ -403,9 +403,8 @@ signoff/snetapclock.toml offset --corner tt` on commit 3767dc3:
 | vctrl at the end | 0.864 to 1.049 V | |
 
 The row is met with 2.2 ps to spare. In the two worst samples most of the mean error is the skew of the clock
-buffers against the observer buffers that feed the PFD, which lies outside the loop (design review E3). The loop still rings with a period of
-about 25 cycles at the end of the run, and the figure includes that ringing. The bench takes 229 to 287 s of CPU a
-sample.
+buffers against the observer buffers that feed the PFD, which lies outside the loop (design review E3). The loop
+still rings with a period of about 25 cycles at the end of the run, and the figure includes that ringing.
 
 ## Random jitter
 
@@ -615,8 +614,8 @@ of commit 7c9b7d9 (`.ci/run` on a clean clone) the two configurations end in
 snetapclock is `SIGNOFF OPEN` because every check that fails is on the pending list. 22 of its 33 spec items were
 met in that run. static_phase_error_mismatch, missed there, is met since the offset bench starts at the lock point:
 47.8 ps at tt on the extracted pair (`signoff sim` of `offset` on commit 3767dc3), so 23 are met. The release bars
-were last run on commit aef7aae, before the line was redrawn, and ended in `SIGNOFF FAIL` for snetapclock. The rows of the specification that stay missed, each with its figure and the note that records the
-attempts:
+were last run on commit aef7aae, before the line was redrawn, and ended in `SIGNOFF FAIL` for snetapclock. The rows
+of the specification that stay missed, each with its figure and the note that records the attempts:
 
 | row | best figure | limit | reason | note |
 |---|---|---|---|---|
